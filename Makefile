@@ -1,0 +1,21 @@
+# Finstep: build the views that the benches and sign-off read.
+# make netlists      xschem leaf cells -> build/xschem/CELL.spice
+# make logic-netlist Yosys synthesis of rtl/ -> build/netlist/finstep_logic.spice
+# make logic-tb      the RTL testbench (Icarus); prints failures = N
+# make stimulus      the committed wideband stimulus, from finstep.codes
+# make test          pytest, then the sign-off run (the README's test command)
+# make wideband      the main job: the wideband characterisation at tt
+
+CELLS := latch_driver sw_pair cs_array bias_mirror rload
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists logic-netlist logic-tb stimulus test wideband signoff clean
+all: netlists logic-netlist
+
+netlists: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch scripts/xschem_netlist.py
+	python3 scripts/xschem_netlist.py $< build/xschem
+
+clean:
+	rm -rf build
