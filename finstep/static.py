@@ -1,0 +1,102 @@
+"""INL and DNL of the 256-code transfer against the least-squares line (the specification, sections 1
+and 2.1: INL and DNL use the least-squares gain and offset).
+
+Input: ngspice wrdata of a .dc sweep over the codes: two numeric columns, code and y = v(OUTP) -
+v(OUTN) in volts, one row per code 0..255 (an optional first line of vector names is allowed).
+Anything else (another row count, a code missing or repeated, a code that is not an integer, a
+garbled number, nan or inf) is refused with exit 2 and no figure.
+
+Figures:
+- inl_abs_lsb: max |INL| over the 256 codes, INL(c) = (y(c) - (g c + o)) / g, in LSB of the measured
+  gain g (the least-squares slope per code);
+- dnl_abs_lsb: max |DNL| over the 255 steps, DNL(c) = (y(c+1) - y(c)) / g - 1, same LSB;
+- gain_err_pct: (255 g - FS) / FS in %, against the differential full scale FS = 255 LSB of 1.96 mV
+  (499.8 mV, the specification's 500 mV);
+- offset_lsb: the line's value at mid-scale (code 127.5), whose ideal value is 0 V, in the nominal LSB
+  of 1.96 mV.
+A transfer that does not rise with the code (g <= 0) has no LSB to measure against: exit 1, no figure.
+
+Usage: python3 -m finstep.static FILE
+"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB_V = 1.96e-3
+FULL_SCALE_V = 255 * LSB_V      # 499.8 mV differential: the specification's 500 mV full scale
+CODES = 256
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class TransferError(Exception):
+    """A transfer file that is not 256 rows of code and volts."""
+
+
+def read(path):
+    """(codes, y) sorted by code, checked: exactly the integer codes 0..255, each once."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TransferError(f"{path}: cannot read: {error}") from None
+    rows = []
+    for index, (number, line) in enumerate((n, l) for n, l in enumerate(text.splitlines(), 1) if l.strip()):
+        words = line.split()
+        if index == 0 and not all(_NUMBER.fullmatch(word) for word in words):
+            if all(re.match(r"[A-Za-z]", word) for word in words):
+                continue                           # wrdata's header of vector names
+        if len(words) != 2:
+            raise TransferError(f"{path}, line {number}: {len(words)} columns, 2 expected (code, y)")
+        for word in words:
+            if not _NUMBER.fullmatch(word):
+                raise TransferError(f"{path}, line {number}: garbled number {word[:30]!r}")
+        rows.append([float(word) for word in words])
+    if len(rows) != CODES:
+        raise TransferError(f"{path}: {len(rows)} rows, {CODES} expected (codes 0..255)")
+    data = np.array(rows)
+    code = np.round(data[:, 0])
+    if np.any(np.abs(data[:, 0] - code) > 1e-6):
+        raise TransferError(f"{path}: a code is not an integer")
+    order = np.argsort(code, kind="stable")
+    if not np.array_equal(code[order], np.arange(CODES)):
+        raise TransferError(f"{path}: the codes are not 0..255, each once")
+    return code[order].astype(int), data[order, 1]
+
+
+def figures(code, y):
+    """{name: value} of the transfer; TransferError if the line does not rise."""
+    gain, offset = np.polyfit(code, y, 1)
+    if not gain > 0:
+        raise ValueError(f"the least-squares line falls or is flat (gain {gain:.3e} V per code): no LSB")
+    inl = (y - (gain * code + offset)) / gain
+    dnl = np.diff(y) / gain - 1
+    return {
+        "inl_abs_lsb": float(np.max(np.abs(inl))),
+        "dnl_abs_lsb": float(np.max(np.abs(dnl))),
+        "gain_err_pct": float((gain * 255 - FULL_SCALE_V) / FULL_SCALE_V * 100),
+        "offset_lsb": float((gain * 127.5 + offset) / LSB_V),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m finstep.static FILE", file=sys.stderr)
+        return 2
+    try:
+        values = figures(*read(argv[0]))
+    except TransferError as error:
+        print(f"static: error: {error}", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"static: error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
