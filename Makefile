@@ -17,5 +17,13 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch scripts/xschem_netlist.py
 	python3 scripts/xschem_netlist.py $< build/xschem
 
+logic-tb:
+	bash scripts/logic_tb.sh
+
+logic-netlist: build/netlist/finstep_logic.spice
+build/netlist/finstep_logic.spice: rtl/finstep_logic.sv rtl/thermo_decoder.sv scripts/synth.ys scripts/logic_netlist.py
+	TMPDIR=/tmp yosys -q -c scripts/synth.ys
+	python3 scripts/logic_netlist.py
+
 clean:
 	rm -rf build

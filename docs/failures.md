@@ -28,3 +28,41 @@
 - Fix: none in the estimator (it is the least-squares optimum for the stated model and data length).
   The bounds need a review decision: more symbols per sequence (cost: run time, R9) or bounds of
   0.3 dB and 0.35 LSB pp.
+
+## Logic testbench: stimulus moved D on the capture edge (finstep_logic)
+- What failed: a planted fault (register reset without its asynchronous path) first failed late in the
+  RTL testbench, and the first failure times showed D changing at the rising CLK edge.
+- Cause: the clock generator rose at 5, 15, 25 ns while the stimulus counted cycles from 10 ns, so D
+  moved on the capture edge instead of mid-period (a race the simulator happened to resolve).
+- Fix: the clock rises at jT (10, 20, ... ns); D moves at jT + T/2. Seven planted RTL faults (one-flop
+  synchroniser, three-flop synchroniser, reset code 0x00, thermometer >= for >, B from D, no
+  asynchronous reset on the register or on the synchroniser) each fail the testbench.
+
+## Logic synthesis: every output reported undriven (finstep_logic)
+- What failed: `check -assert` in the synthesis script stopped with 19 "used but has no driver"
+  warnings, one per output bit.
+- Cause: the mapped kit cells were unknown modules to Yosys, so it did not know which of their pins
+  drive.
+- Fix: `read_liberty -lib` of the typical Liberty before synthesis; the check passes with 0 problems.
+
+## Logic netlist writer: kit Verilog read wrong (finstep_logic)
+- What failed: the SPICE netlist writer found 4 of the kit's 84 cells in its Verilog models and refused
+  sg13g2_inv_1 as unknown.
+- Cause: the kit's banner lines `//*****` were taken as the start of a block comment.
+- Fix: line and block comments are removed in one left-to-right pass, whichever starts first.
+
+## Gates bench: repeating sources stepped over clock edges (finstep_logic)
+- What failed: the transistor-level gates bench read 2 mismatches (bit B0 at code 61) with a 10 ns
+  largest time step.
+- Cause: PWL sources with an r= repeat (and PULSE sources, tried beside them) lost breakpoints in this
+  ngspice: one step went from 609.95 ns to 610.36 ns across the whole 100 ps clock edge.
+- Fix: every corner of the clock, reset and data PWL sources is written out; no repeat. 0 mismatches.
+
+## Gates bench: an aborted transient printed 0 mismatches (finstep_logic)
+- What failed: at ss, 1.08 V, 105 C with reltol 1e-2 the transient stopped at 155 ns ('timestep too
+  small') and the deck still printed mismatches = 0 and a power.
+- Cause: the deck checked only that vectors existed; linearize filled the grid to the requested stop
+  time from the last point. The abort itself came from the trapezoidal rule at reltol 1e-2.
+- Fix: the deck fails unless the transient reaches 2630 ns; it runs the trapezoidal rule at
+  reltol 1e-3 (Gear at 1e-2 ran through but read the mean supply power 30 % low). tt, ss at -40 C and
+  105 C, and ff at -40 C now give 0 mismatches.
