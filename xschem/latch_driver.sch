@@ -1,0 +1,158 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDDD}
+C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -520 0 0 {name=p3 lab=CLK}
+C {iopin.sym} -300 -480 0 0 {name=p4 lab=D}
+C {iopin.sym} -300 -440 0 0 {name=p5 lab=GP}
+C {iopin.sym} -300 -400 0 0 {name=p6 lab=GN}
+T {latch_driver: master-slave latch and switch driver of one Finstep cell (the plan, sections Signal path and Blocks and ports).} -300 -900 0 0 0.25 0.25 {}
+T {Captures D at the falling edge of CLK: the master (M1-M8) is transparent while CLK is high, the slave (M11-M22) while CLK is low.} -300 -870 0 0 0.25 0.25 {}
+T {Outputs GP = not D, GN = D, full swing 0..VDDD, each into the gate of one PMOS switch (ON when low).} -300 -840 0 0 0.25 0.25 {}
+T {Lowered crossing: at the falling edge the slave pull-ups (clocked by CLK) act before the pull-downs (clocked by CLKB, one inverter later),} -300 -810 0 0 0.25 0.25 {}
+T {so the output that falls (switch turning on) leads the output that rises (switch turning off); GP and GN cross near 0.4 VDDD (tt).} -300 -780 0 0 0.25 0.25 {}
+T {A bench starts with CLK high, so that the master follows D and the first falling edge defines the outputs.} -300 -750 0 0 0.25 0.25 {}
+T {Junction areas: the kit symbols emit no as/ad/ps/pd; the kit subcircuit then computes them from w and ng (its defaults, used knowingly).} -300 -720 0 0 0.25 0.25 {}
+T {All devices sg13_lv, bulks at VDDD (PMOS) and VSS (NMOS). 26 devices.} -300 -690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -430 0 1 {name=l_120_-430 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 120 -370 0 1 {name=l_120_-370 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 120 -400 0 1 {name=l_120_-400 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 80 -400 0 0 {name=l_80_-400 sig_type=std_logic lab=D}
+T {M1, M2: master clocked inverter, pull-up (D, CLKB), 1.5u each: writes MB high through the two in series past the feedback NMOS M8; setup 0.3-0.4 ns at ss_cold} 1720 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 1 {name=l_320_-430 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 320 -370 0 1 {name=l_320_-370 sig_type=std_logic lab=MB}
+C {lab_pin.sym} 320 -400 0 1 {name=l_320_-400 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 280 -400 0 0 {name=l_280_-400 sig_type=std_logic lab=CLKB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M3 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -430 0 1 {name=l_520_-430 sig_type=std_logic lab=MB}
+C {lab_pin.sym} 520 -370 0 1 {name=l_520_-370 sig_type=std_logic lab=LM}
+C {lab_pin.sym} 520 -400 0 1 {name=l_520_-400 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 -400 0 0 {name=l_480_-400 sig_type=std_logic lab=CLK}
+T {M3, M4: master clocked inverter, pull-down (CLK, D), 0.7u each: same setup as the pull-up} 1720 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=M4 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 1 {name=l_720_-430 sig_type=std_logic lab=LM}
+C {lab_pin.sym} 720 -370 0 1 {name=l_720_-370 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -400 0 1 {name=l_720_-400 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 -400 0 0 {name=l_680_-400 sig_type=std_logic lab=D}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -180 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -210 0 1 {name=l_120_-210 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 120 -150 0 1 {name=l_120_-150 sig_type=std_logic lab=M}
+C {lab_pin.sym} 120 -180 0 1 {name=l_120_-180 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 80 -180 0 0 {name=l_80_-180 sig_type=std_logic lab=MB}
+T {M5, M6: master forward inverter MB -> M, 1u/0.5u: drives the 4.5 um of slave gate on M well inside the 5 ns setup} 1720 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -180 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -210 0 1 {name=l_320_-210 sig_type=std_logic lab=M}
+C {lab_pin.sym} 320 -150 0 1 {name=l_320_-150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -180 0 1 {name=l_320_-180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -180 0 0 {name=l_280_-180 sig_type=std_logic lab=MB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -180 0 0 {name=M7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -210 0 1 {name=l_520_-210 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 520 -150 0 1 {name=l_520_-150 sig_type=std_logic lab=MB}
+C {lab_pin.sym} 520 -180 0 1 {name=l_520_-180 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 480 -180 0 0 {name=l_480_-180 sig_type=std_logic lab=M}
+T {M7, M8: master feedback M -> MB, 0.15u/0.5u: long and narrow so that M1-M4 override it at ss_cold (at L 0.13u a 0.4 ns setup failed there)} 1720 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -180 0 0 {name=M8 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -210 0 1 {name=l_720_-210 sig_type=std_logic lab=MB}
+C {lab_pin.sym} 720 -150 0 1 {name=l_720_-150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -180 0 1 {name=l_720_-180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 -180 0 0 {name=l_680_-180 sig_type=std_logic lab=M}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=M9 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 10 0 1 {name=l_120_10 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 120 70 0 1 {name=l_120_70 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 120 40 0 1 {name=l_120_40 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 80 40 0 0 {name=l_80_40 sig_type=std_logic lab=CLK}
+T {M9, M10: local clock inverter CLK -> CLKB, 2.8u/1.4u: its delay lags the slave pull-downs behind the pull-ups, which lowers the crossing; NMOS 0.7-1.4u swept at four corners on the 8u bench pair, 1.4u gave the least worst-corner common-source excursion} 1720 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=M10 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 10 0 1 {name=l_320_10 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 320 70 0 1 {name=l_320_70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 40 0 1 {name=l_320_40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 40 0 0 {name=l_280_40 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=M11 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 230 0 1 {name=l_120_230 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 120 290 0 1 {name=l_120_290 sig_type=std_logic lab=HX}
+C {lab_pin.sym} 120 260 0 1 {name=l_120_260 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 80 260 0 0 {name=l_80_260 sig_type=std_logic lab=MB}
+T {M11-M18: slave clocked inverters X = not MB, Y = not M (transparent with CLK low), PMOS 2.5u, NMOS 2u, clock devices on the X/Y side so that a master change while CLK is high does not reach X/Y; 2-3.5u and 1.5-2.5u swept at four corners on the 8u bench pair for the least common-source excursion} 1720 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M12 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 230 0 1 {name=l_320_230 sig_type=std_logic lab=HX}
+C {lab_pin.sym} 320 290 0 1 {name=l_320_290 sig_type=std_logic lab=X}
+C {lab_pin.sym} 320 260 0 1 {name=l_320_260 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 280 260 0 0 {name=l_280_260 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 230 0 1 {name=l_520_230 sig_type=std_logic lab=X}
+C {lab_pin.sym} 520 290 0 1 {name=l_520_290 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 520 260 0 1 {name=l_520_260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 260 0 0 {name=l_480_260 sig_type=std_logic lab=CLKB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 230 0 1 {name=l_720_230 sig_type=std_logic lab=LX}
+C {lab_pin.sym} 720 290 0 1 {name=l_720_290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 260 0 1 {name=l_720_260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 260 0 0 {name=l_680_260 sig_type=std_logic lab=MB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=M15 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 230 0 1 {name=l_920_230 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 920 290 0 1 {name=l_920_290 sig_type=std_logic lab=HY}
+C {lab_pin.sym} 920 260 0 1 {name=l_920_260 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 880 260 0 0 {name=l_880_260 sig_type=std_logic lab=M}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=M16 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 230 0 1 {name=l_1120_230 sig_type=std_logic lab=HY}
+C {lab_pin.sym} 1120 290 0 1 {name=l_1120_290 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1120 260 0 1 {name=l_1120_260 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1080 260 0 0 {name=l_1080_260 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 1 {name=l_1320_230 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 290 0 1 {name=l_1320_290 sig_type=std_logic lab=LY}
+C {lab_pin.sym} 1320 260 0 1 {name=l_1320_260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 260 0 0 {name=l_1280_260 sig_type=std_logic lab=CLKB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 230 0 1 {name=l_1520_230 sig_type=std_logic lab=LY}
+C {lab_pin.sym} 1520 290 0 1 {name=l_1520_290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 260 0 1 {name=l_1520_260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 260 0 0 {name=l_1480_260 sig_type=std_logic lab=M}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 480 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l_120_450 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 120 510 0 1 {name=l_120_510 sig_type=std_logic lab=X}
+C {lab_pin.sym} 120 480 0 1 {name=l_120_480 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 80 480 0 0 {name=l_80_480 sig_type=std_logic lab=Y}
+T {M19-M22: slave keeper X <-> Y at minimum width: holds X/Y while CLK is high (static cell), barely slows the slave} 1720 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 450 0 1 {name=l_320_450 sig_type=std_logic lab=X}
+C {lab_pin.sym} 320 510 0 1 {name=l_320_510 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 480 0 1 {name=l_320_480 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 480 0 0 {name=l_280_480 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 480 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 450 0 1 {name=l_520_450 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 520 510 0 1 {name=l_520_510 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 520 480 0 1 {name=l_520_480 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 480 480 0 0 {name=l_480_480 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 450 0 1 {name=l_720_450 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 720 510 0 1 {name=l_720_510 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 480 0 1 {name=l_720_480 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 480 0 0 {name=l_680_480 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=M23 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 670 0 1 {name=l_120_670 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 120 730 0 1 {name=l_120_730 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 120 700 0 1 {name=l_120_700 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 80 700 0 0 {name=l_80_700 sig_type=std_logic lab=X}
+T {M23-M26: output inverters GP = not X, GN = not Y, each into one 16u switch gate (dac_array) and 10 fF of wire. NMOS 3.5u pulls the gate of the switch turning on low first (44 ps, tt, 10-90 %); PMOS 2.75u lifts the other in 64 ps, so the crossing lands at about 0.4 VDDD. The PMOS sets the overlap of the pair: in the dac_core transient at tt, PMOS 2u / 2.5u / 2.75u / 3u moved the common-source node by 44 / 19 / 22 / 25 mV, and 2.75u had the least worst corner (32 mV at ss_hot)} 1720 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M24 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 1 {name=l_320_670 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 320 730 0 1 {name=l_320_730 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 700 0 1 {name=l_320_700 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 700 0 0 {name=l_280_700 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M25 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l_520_670 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 520 730 0 1 {name=l_520_730 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 520 700 0 1 {name=l_520_700 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 480 700 0 0 {name=l_480_700 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=M26 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 670 0 1 {name=l_720_670 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 720 730 0 1 {name=l_720_730 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 700 0 1 {name=l_720_700 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 700 0 0 {name=l_680_700 sig_type=std_logic lab=Y}

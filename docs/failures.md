@@ -66,3 +66,41 @@
 - Fix: the deck fails unless the transient reaches 2630 ns; it runs the trapezoidal rule at
   reltol 1e-3 (Gear at 1e-2 ran through but read the mean supply power 30 % low). tt, ss at -40 C and
   105 C, and ff at -40 C now give 0 mismatches.
+
+## Latch driver: cross-coupled output latch moved the switch node 45-50 mV (latch_driver)
+- What failed: a first latch driver whose slave was a cross-coupled pair written by NMOS pull-downs,
+  its two nodes driving the switch gates directly, moved the common-source node of the bench's switch
+  pair by 45-50 mV at tt (the plan, Budgets: switch node, 30 mV).
+- Cause: the rising gate starts only after the falling one has crossed the latch's threshold
+  (regeneration), so both switches are fully on for about a fall time; the written side also fights
+  the latch PMOS, which stretched the fall to 85-160 ps.
+- Fix: a clocked-inverter slave (pull-ups clocked by CLK, pull-downs by CLKB one inverter later) and
+  static output inverters: both edges are driven and the falling output leads by 10-20 ps.
+
+## Latch driver: master missed a 0.4 ns setup at ss_cold (latch_driver)
+- What failed: D moved 0.4 ns before the falling edge at ss, 1.08 V, -40 C was not captured; the
+  previous value came out.
+- Cause: the master's feedback inverter (0.15u/0.13u) fought its clocked inverter (1u PMOS in series)
+  and the pull-up lost at ss_cold.
+- Fix: feedback 0.15u/0.5u and clocked inverter 1.5u/0.7u: captured with 0.3-0.4 ns setup at ss_cold
+  (the plan gives about 5 ns).
+
+## Latch driver: crossing set on the 8u bench pair too low for dac_array's 16u pairs (latch_driver)
+- What failed: in the dac_core transient at tt (all bits toggling every period), the common-source node
+  of a unary cell dipped 40-44 mV with the driver sized on the bench pair of the plan (8u, ng=2, bulk
+  on VDDA), where it moved 24 mV.
+- Cause: dac_array's switches are 16u with their bulk on the common source: twice the gate charge per
+  edge on a different node. With the crossing at 0.29 VDDD both switches conducted together long enough
+  to pull the node down.
+- Fix: output PMOS 2u -> 2.75u (crossing 0.41 VDDD). dac_core transient, worst of up and down: 22 mV
+  tt, 28 mV ss_cold, 32 mV ss_hot, 30 mV ff_cold. The bench prints both pairs; its 8u pair now reads
+  31-53 mV.
+
+## Latch driver bench: 'timestep too small' at a clock corner (latch_driver)
+- What failed: with a maximum step of 2 ps or 4 ps the bench's transient stopped at the start of a
+  falling clock ramp (24.935 ns, 39.935 ns) with 'timestep too small'.
+- Cause: not found. It is not the two clock sources (one source and a controlled copy also fail), nor
+  the PWL form (a PULSE source also fails), nor the integration method (Gear with reltol 1e-4 fails),
+  nor minbreak.
+- Fix: maximum step 5 ps, which runs at tt, ss_cold, ss_hot and ff_cold; a 3 ps run agrees within
+  0.5 mV and 0.05 ps. The cause stays open.
