@@ -145,15 +145,16 @@ def latch_start(dut_name):
     operating point leaves a latch metastable, and the first capture then kicks the bias lines).
 
     The register resets to 0x80, so each latch's master holds its cell's bit of 0x80 at t = 0 (CLK
-    high, master transparent); its slave's nodes X (= D) and Y (= not D) get the same value as a
-    .nodeset, which guides the operating point and is then released."""
+    high, master transparent); its slave's nodes X (= D) and Y (= not D) get the same value by .ic,
+    which holds them while ngspice solves the operating point and releases them at t = 0. (A .nodeset
+    was tried first: Newton went back to the metastable point, X = Y = 0.57 V at tt.)"""
     if dut_name != DUT_NAME:
         return []
     lines = ["* latch drivers start in the state of the reset code (finstep.wideband.latch_start)"]
     for cell in range(19):
         bit = (codes.MID >> 4) > cell - 4 if cell >= 4 else (codes.MID >> cell) & 1
         x, y = ("{vddd}", "0") if bit else ("0", "{vddd}")
-        lines.append(f".nodeset v(xdut.xcore.xl{cell}.x)={x} v(xdut.xcore.xl{cell}.y)={y}")
+        lines.append(f".ic v(xdut.xcore.xl{cell}.x)={x} v(xdut.xcore.xl{cell}.y)={y}")
     return lines
 
 
