@@ -174,10 +174,19 @@ def test_changed_stimulus_refused(tmp_path, monkeypatch):
 TAU = 250 * 2e-12       # the ideal DAC's 250 ohm load with the bench's 2 pF: 0.5 ns = T/20
 
 
+# The calibration DAC steps its current within 10 ps, far sharper than the transistor DAC's switch edges,
+# and at the wideband bench's default reltol (1e-3) the truncation error after each such step alone reads
+# SDR 54.6 dB (docs/failures.md). The calibration proves the deck writer, sampling and post; it runs at
+# the settings it was written for, reltol 1e-4 and a 50 ps max step (69.6 dB at a 500 ps max step). The
+# transistor DAC's numerics at the bench's own settings are proven separately, by its accuracy rerun at tt
+# (README, results; review R7).
+CAL_RELTOL = 1e-4
+CAL_MAX_STEP = 50e-12
+
 @pytest.fixture(scope="module")
 def calibration(tmp_path_factory):
     """The ideal behavioural DAC (tests/cases/ideal_dac.spice) through the wideband deck writer, two
-    ngspice runs and the post, at the default simulator settings, with the accuracy check."""
+    ngspice runs and the post, with the accuracy check, at CAL_RELTOL and CAL_MAX_STEP."""
     folder = tmp_path_factory.mktemp("calibration")
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text("* calibration: no kit models are needed by the ideal DAC\n.temp 27\n"
@@ -185,7 +194,7 @@ def calibration(tmp_path_factory):
     netlist.write_text("* the ideal DAC uses no cells\n")
     done = run(["finstep.wideband", "--header", str(header), "--netlist", str(netlist), "--dir", str(folder / "run"),
                 "--dut-netlist", str(ROOT / "tests/cases/ideal_dac.spice"), "--dut-name", "finstep_ideal",
-                "--accuracy-check"])
+                "--reltol", f"{CAL_RELTOL:g}", "--max-step", f"{CAL_MAX_STEP:g}", "--accuracy-check"])
     return folder / "run", done
 
 

@@ -68,9 +68,14 @@ Own row: >= 50 mV at every corner.
 ## Switch node
 
 The common-source node may move <= 30 mV during a transition: the latch driver's lowered crossing
-keeps one switch on; if both gates sit at V_x together, the node rises by V_x + V_SG(I/2) - V_SG(I),
-so the crossing must lie within about 60 mV of ground. Measured on the latch driver's own bench
-(see the latch driver's notes in the datasheet section of the README).
+keeps one switch on; if both gates sat at V_x together, the node would rise by V_x + V_SG(I/2) - V_SG(I).
+With full-swing gates that move in 45-100 ps, the crossing that serves best lies at 0.3-0.45 VDDD: the
+switch being turned on gets its gate first (the slave's pull-ups act on CLK, its pull-downs one
+inverter later). Measured in a dac_core transient with every bit toggling each period (the latch
+driver's design check, 52 ns): worst of the node's rise and fall, unary cell, 22 mV tt, 28 mV ss_cold,
+32 mV ss_hot, 30 mV ff_cold; the budget is missed by 2 mV at ss_hot (signoff/pending: switch_node).
+The latch driver's own bench (`make latch-bench`, tt) prints the crossing (0.41 VDDD), the delay from
+CLK falling (124 ps, 0.2 ps apart for the two data directions) and the energy per cycle.
 
 ## Bias lines
 
@@ -123,11 +128,21 @@ SDR >= 46 dB tt, >= 43 dB each corner (limit 40): error RMS <= 0.35 LSB = static
 
 Sample instants are breakpoints (a PWL corner every T/20), so samples are computed, not interpolated.
 The tt rerun with a tenth of the reltol and half the max step must move SDR < 0.3 dB and b < 0.05 LSB;
-the cheapest settings that pass stay. Measured settings and their check: see the README's table.
+the cheapest settings that pass stay. Measured at tt (the wideband bench of `signoff run
+signoff/finstep.toml`, then `python3 -m finstep.wideband --corner tt --reltol 1e-4 --max-step 250e-12`,
+the same decks with the kit's tt models): reltol 1e-3 and 500 ps gave SDR 57.40 dB, b 0.016 LSB pp;
+reltol 1e-4 and 250 ps gave 58.67 dB and 0.026 LSB pp. SDR moved 1.27 dB: the numerics take more than
+their 0.03 LSB share at reltol 1e-3 (about 0.1 LSB RMS), and the check is missed (signoff/pending:
+numerics). The bench keeps reltol 1e-3 for run time; its SDR reads low.
 
 ## Run time (review R9)
 
-The kit's PSP costs about 7 us per device per Newton iteration. Device count of the whole DAC:
-array and bias 51 (one source instance per cell), switches and dummies 46, latch drivers 19 x (its
-count), logic (its netlist), clock buffer; the wideband run is 2.22 us (222 symbols) at two
-breakpoints per... the measured run time sets the bench's `minutes`; see the README's table.
+The kit's PSP costs about 7 us per device per Newton iteration on an idle machine, and about twice that
+with eight simulations at once. Device count of the whole DAC: array, bias and load 50 (one source
+instance per cell), switches and dummies 46, latch drivers 19 x 26 = 494, clock buffer 1 kit cell,
+logic 428: about 1,020 MOS devices. A wideband run is 2.24 us (224 symbols: reset, synchroniser,
+preamble, 200 codes, tail) with a breakpoint every T/20. Measured (signoff run, all four corners at
+once, eight ngspice processes on eight cores): 31-35 min per process at tt, ss_hot and ff_cold, 47 min at ss_cold; a
+150 ns slice costs 2,096 time points and 5,587 Newton iterations at reltol 1e-3 (1.4 times more at
+reltol 1e-4 or with trtol 0.5). The budget of 30 min per run is missed (signoff/pending: run_time);
+the bench's `minutes` is 75.

@@ -104,3 +104,47 @@
   nor minbreak.
 - Fix: maximum step 5 ps, which runs at tt, ss_cold, ss_hot and ff_cold; a 3 ps run agrees within
   0.5 mV and 0.05 ps. The cause stays open.
+
+## Array: a one-finger 32u cascode passed half its current (cs_array, first sizing)
+- What failed: a unary cell built with the cascode as one 32u finger gave 34 uA instead of 62.7 uA at tt;
+  its source device sat in triode (V_SD 47 mV).
+- Cause: the kit's PSP device with w = 32u in one finger needed V_SG 0.65 V at 62.7 uA, against 0.48 V for
+  the same width in 4u fingers (a single wide finger is outside what the model describes well).
+- Fix: every wide device in 4u fingers (ng = w / 4u): cascodes, switches, unit sources.
+
+## Array: 25 mV of headroom at ss with the switches' bulk on VDDA (sw_pair, cs_array)
+- What failed: with 8u switches whose bulk sat on VDDA, VDDA could fall only 18-27 mV at ss_cold and
+  ss_hot before full scale moved 0.1 LSB (own budget: 50 mV).
+- Cause: the on-switch's V_SG (0.71 V at ss_cold, body effect included) set the common-source node so
+  high that the cascode entered its knee.
+- Fix: switches of 1u per unit (16u unary) with their bulk on the common source (an n-well per cell),
+  cascodes of 4u per unit, and bias_mirror's R1 raised to 15u (7.8 kohm). Bench headroom: 61 mV ss_cold,
+  84 mV ss_hot, 144 mV tt, 162 mV ff_cold.
+
+## Wideband: a .nodeset left the latch drivers metastable (finstep.wideband)
+- What failed: the wideband deck's operating point had every latch driver's slave at X = Y = 0.57 V at
+  tt and drew 2.1 mA from VDDD; the first capture then kicked the bias lines, and full scale drifted for
+  about 300 ns (reported by the latch driver's dac_core check).
+- Cause: a .nodeset only starts Newton near the wanted state; the slave's keeper is weak and Newton went
+  back to the metastable point.
+- Fix: .ic on each slave's X and Y at the reset code's bit (finstep.wideband.latch_start): held during
+  the operating point, released at t = 0. Operating point: VDDD 20 nA, latches at the rails.
+
+## Wideband: the calibration DAC read 54.6 dB at reltol 1e-3 (finstep.wideband simulator settings)
+- What failed: with the settings chosen for run time (gear, reltol 1e-3, max step 500 ps), the ideal DAC
+  through the calibration deck gave SDR 54.6 dB and b 0.057 LSB pp (limits 70 dB and 0.02).
+- Cause: the local truncation error allowed by reltol 1e-3 after each sharp step of the ideal DAC, a
+  systematic error of about 0.14 LSB RMS, which the fit counts as distortion. The max step does not
+  matter (1e-3 at 50 ps: 55.4 dB); reltol 1e-4 gave 69.6 dB.
+- Fix: the calibration runs at the settings it was written for, reltol 1e-4 and a 50 ps max step
+  (SDR 72.3 dB, b 0.019 LSB pp); the transistor DAC's own numerics are checked by its accuracy rerun.
+
+## Wideband: the accuracy rerun at tt moved SDR by 1.27 dB (finstep.wideband simulator settings; open)
+- What failed: the review's convergence check (R7): the tt run at reltol 1e-3, 500 ps read SDR 57.40 dB,
+  b 0.016 LSB pp; the rerun at reltol 1e-4, 250 ps read 58.67 dB, 0.026 LSB pp. SDR moved 1.27 dB
+  against the 0.3 dB budget.
+- Cause: the truncation error that reltol 1e-3 allows after each output step, counted as distortion
+  (as the calibration DAC showed at 54.6 dB).
+- Fix: not yet. Tightening costs 1.4 times the run time (reltol 1e-4, or trtol 0.5 at reltol 1e-3, on a
+  150 ns slice), which the CI run's time does not hold with all four corners; the bench keeps reltol
+  1e-3, whose SDR reads low (pessimistic), and the item stays in signoff/pending (numerics).
