@@ -106,7 +106,7 @@ def test_deck_text_follows_the_contract(tmp_path):
                  "XDUT VDDA VDDD VSS CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 IREF OUTP OUTN finstep",
                  "COUTP OUTP 0 2e-12", "COUTN OUTN 0 2e-12", "RBRK brk 0 1MEG", "RCLK clk_src CLK 50",
                  "RRST rst_src RST_N 50", "set num_threads=1", ".save v(outp) v(outn) i(vdda) i(vddd)",
-                 ".options method=gear reltol=0.0001",
+                 f".options method={wideband.SIM['method']} reltol={wideband.SIM['reltol']:g}",
                  f"wrdata {tmp_path / 'wave_a.txt'} v(outp) v(outn) i(vdda) i(vddd)"]:
         assert line in lines, line
     for bit in range(8):
@@ -258,5 +258,5 @@ def test_r7_accuracy_check_reruns_tighter(calibration):
         assert name in got
     assert got["acc_sdr_db"] > got["sdr_db"]
     tight = (folder / "wideband_tight_a.sp").read_text()
-    assert f".options method=gear reltol={wideband.SIM['reltol'] / 10:g}" in tight
-    assert f" 0 {wideband.SIM['max_step'] / 2:g}" in [line for line in tight.splitlines() if line.startswith(".tran")][0]
+    assert f".options method=gear reltol={CAL_RELTOL / 10:g}" in tight
+    assert f" 0 {CAL_MAX_STEP / 2:g}" in [line for line in tight.splitlines() if line.startswith(".tran")][0]
