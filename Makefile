@@ -3,6 +3,7 @@
 # make logic-netlist Yosys synthesis of rtl/ -> build/netlist/finstep_logic.spice
 # make logic-tb      the RTL testbench (Icarus); prints failures = N
 # make latch-bench   the latch driver's own bench at tt
+# make core-check    a dac_core transient at tt, every bit toggling
 # make deps          the Python packages (pip, requirements.txt)
 # make stimulus      the committed wideband stimulus, from finstep.codes
 # make test          pytest, then the sign-off run (the README's test command)
@@ -12,7 +13,7 @@ CELLS := latch_driver sw_pair cs_array bias_mirror rload
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export PDK := ihp-sg13g2
 
-.PHONY: all deps netlists logic-netlist logic-tb latch-bench stimulus test wideband clean
+.PHONY: all deps netlists logic-netlist logic-tb latch-bench core-check stimulus test wideband clean
 all: netlists logic-netlist
 
 # Python packages the project imports, and its test runner
@@ -40,6 +41,13 @@ latch-bench: netlists
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/latch_bench/
 	echo 'set num_threads=1' >> build/latch_bench/.spiceinit
 	cd build/latch_bench && ngspice -b ../../benches/latch_driver.sp
+
+# A design check of dac_core at tt (every bit toggling): crossing, skew, switch node, power; standalone
+core-check: netlists
+	mkdir -p build/core_check
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/core_check/
+	echo 'set num_threads=1' >> build/core_check/.spiceinit
+	cd build/core_check && ngspice -b ../../benches/core_toggle.sp && python3 ../../benches/core_toggle.py
 
 # The main job: the wideband characterisation of the whole DAC at tt (two transistor transients, fitted)
 wideband: deps netlists logic-netlist

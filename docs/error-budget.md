@@ -71,9 +71,12 @@ The common-source node may move <= 30 mV during a transition: the latch driver's
 keeps one switch on; if both gates sat at V_x together, the node would rise by V_x + V_SG(I/2) - V_SG(I).
 With full-swing gates that move in 45-100 ps, the crossing that serves best lies at 0.3-0.45 VDDD: the
 switch being turned on gets its gate first (the slave's pull-ups act on CLK, its pull-downs one
-inverter later). Measured in a dac_core transient with every bit toggling each period (the latch
-driver's design check, 52 ns): worst of the node's rise and fall, unary cell, 22 mV tt, 28 mV ss_cold,
-32 mV ss_hot, 30 mV ff_cold; the budget is missed by 2 mV at ss_hot (signoff/pending: switch_node).
+inverter later). Measured in a dac_core transient with every bit toggling each period (`make
+core-check`, benches/core_toggle.sp, 52 ns at tt; the other corners with the same deck's .lib, .param
+and .temp lines set to the corner): worst of the node's rise and fall, unary cell, 22 mV tt, 28 mV
+ss_cold, 32 mV ss_hot, 30 mV ff_cold; the budget is missed by 2 mV at ss_hot (signoff/pending:
+switch_node). The same run at tt: clock buffer 115 ps, CLK to gate crossing 250 ps, skew over cells 18,
+4, 3 and 0 of 5.3 ps (budget 20 ps).
 The latch driver's own bench (`make latch-bench`, tt) prints the crossing (0.41 VDDD), the delay from
 CLK falling (124 ps, 0.2 ps apart for the two data directions) and the energy per cycle.
 
