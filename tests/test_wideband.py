@@ -176,7 +176,7 @@ TAU = 250 * 2e-12       # the ideal DAC's 250 ohm load with the bench's 2 pF: 0.
 
 # The calibration DAC steps its current within 10 ps, far sharper than the transistor DAC's switch edges,
 # and at the wideband bench's default reltol (1e-3) the truncation error after each such step alone reads
-# SDR 54.6 dB (docs/failures.md). The calibration proves the deck writer, sampling and post; it runs at
+# SDR 54.6 dB (doc/failures.md). The calibration proves the deck writer, sampling and post; it runs at
 # the settings it was written for, reltol 1e-4 and a 50 ps max step (69.6 dB at a 500 ps max step). The
 # transistor DAC's numerics at the bench's own settings are proven separately, by its accuracy rerun at tt
 # (README, results; review R7).

@@ -24,8 +24,8 @@ loads with no clocked part, so DC benches drive its gates from ideal sources. Le
 schematics in xschem/ (latch_driver, sw_pair, cs_array, bias_mirror, rload); the logic is SystemVerilog in
 rtl/, synthesised by Yosys to sg13g2_stdcell and written as a SPICE subcircuit by scripts/logic_netlist.py.
 The characterisation is the Python package finstep/ (numpy, scipy): stimulus, waveform reader, polyphase
-fit, static INL/DNL, the wideband command bench. The error budget is docs/error-budget.md; the design
-review's findings and what covers each are in docs/review.md; design failures met are in docs/failures.md.
+fit, static INL/DNL, the wideband command bench. The error budget is doc/error-budget.md; the design
+review's findings and what covers each are in doc/review.md; design failures met are in doc/failures.md.
 
 ## Set-up and the two commands
 
@@ -106,4 +106,4 @@ node moves 32 mV at ss_hot against 30 mV.
 - finstep/: the characterisation package; stimulus/: the committed wideband stimulus (from finstep.codes)
 - tests/: pytest cases; tests/cases/: the calibration DAC; tests/faults/: planted faults of the sign-off run
 - signoff/: the configuration, the locked limits (a copy of the lock) and the pending list
-- docs/: error budget, review table, design failures
+- doc/: error budget, review table, design failures
