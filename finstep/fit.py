@@ -1,4 +1,4 @@
-"""Polyphase least-squares fit of a DAC's sampled output (the plan, section Characterisation; the
+"""Polyphase least-squares fit of a DAC's sampled output (the
 specification, section 2.1; design review R2, R4, R5).
 
 The output is sampled r = 20 times per symbol. Window j holds the samples jT + k T/20, k = 0..19,
@@ -37,7 +37,7 @@ T = codes.T
 DT = codes.DT
 LSB_V = 1.96e-3       # 1 LSB differential, nominal (the specification): used for b and every LSB figure
 COND_MAX = 100.0      # design review R5
-MIN_ROWS = 195        # rows per phase (the plan, section Characterisation)
+MIN_ROWS = 195        # rows per phase
 HALF_POWER = 1 / np.sqrt(2)
 
 
@@ -158,7 +158,7 @@ class Linear:
 
     @property
     def lead_db(self):
-        """Energy share of the lead tap against the h1 part (R2)."""
+        """Energy share of the leading tap against the h1 part (R2)."""
         return db(self.e_lead / self.e_h1)
 
 
@@ -180,7 +180,7 @@ def linear(y, stream, rows, memory=L, lead=False):
     """The SDR fit: one constant for all phases and h1 per phase; with lead=True also x[j+1] per phase."""
     y, stream, rows = _check(y, stream, rows)
     if lead and rows.max() + 1 >= len(stream):
-        raise FitError("the lead tap needs the symbol after the last fitted row")
+        raise FitError("the leading tap needs the symbol after the last fitted row")
     x = normalised(stream)
     design = _linear_design(x, rows, memory, lead)
     target = y[rows, :].T.reshape(-1)

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from finstep.static import read_columns
+
 
 LSB_V = 1.96e-3
 MOVE_V = 0.1 * LSB_V
@@ -28,19 +30,7 @@ class WaveError(Exception):
 
 
 def load(path, columns):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WaveError(f"{path}, line {number}: not numbers: {line.strip()[:60]}") from None
-        if len(values) != columns:
-            raise WaveError(f"{path}, line {number}: {len(values)} columns, {columns} expected")
-        rows.append(values)
-    data = np.array(rows)
+    data = read_columns(path, columns, WaveError)
     if len(data) < 20:
         raise WaveError(f"{path}: only {len(data)} sweep points")
     return data

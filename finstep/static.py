@@ -28,34 +28,43 @@ LSB_V = 1.96e-3
 FULL_SCALE_V = 255 * LSB_V      # 499.8 mV differential: the specification's 500 mV full scale
 CODES = 256
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+_NONFINITE = ("nan", "inf", "infinity")
 
 
 class TransferError(Exception):
     """A transfer file that is not 256 rows of code and volts."""
 
 
-def read(path):
-    """(codes, y) sorted by code, checked: exactly the integer codes 0..255, each once."""
+def read_columns(path, columns, error=TransferError):
+    """Rows of exactly `columns` plain numbers from an ngspice wrdata file (a first line of vector names
+    is allowed); nan, inf and garbled words are refused with `error`."""
     path = Path(path)
     try:
         text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise TransferError(f"{path}: cannot read: {error}") from None
+    except (OSError, UnicodeDecodeError) as cause:
+        raise error(f"{path}: cannot read: {cause}") from None
     rows = []
     for index, (number, line) in enumerate((n, l) for n, l in enumerate(text.splitlines(), 1) if l.strip()):
         words = line.split()
-        if index == 0 and not all(_NUMBER.fullmatch(word) for word in words):
-            if all(re.match(r"[A-Za-z]", word) for word in words):
-                continue                           # wrdata's header of vector names
-        if len(words) != 2:
-            raise TransferError(f"{path}, line {number}: {len(words)} columns, 2 expected (code, y)")
+        if index == 0 and all(re.match(r"[A-Za-z]", word) and word.lower().strip("+-") not in _NONFINITE
+                              for word in words):
+            continue                                   # wrdata's header of vector names
+        if len(words) != columns:
+            raise error(f"{path}, line {number}: {len(words)} columns, {columns} expected")
         for word in words:
             if not _NUMBER.fullmatch(word):
-                raise TransferError(f"{path}, line {number}: garbled number {word[:30]!r}")
+                raise error(f"{path}, line {number}: garbled number {word[:30]!r}")
         rows.append([float(word) for word in words])
-    if len(rows) != CODES:
-        raise TransferError(f"{path}: {len(rows)} rows, {CODES} expected (codes 0..255)")
-    data = np.array(rows)
+    if not rows:
+        raise error(f"{path}: no rows")
+    return np.array(rows)
+
+
+def read(path):
+    """(codes, y) sorted by code, checked: exactly the integer codes 0..255, each once."""
+    data = read_columns(path, 2)
+    if len(data) != CODES:
+        raise TransferError(f"{path}: {len(data)} rows, {CODES} expected (codes 0..255)")
     code = np.round(data[:, 0])
     if np.any(np.abs(data[:, 0] - code) > 1e-6):
         raise TransferError(f"{path}: a code is not an integer")

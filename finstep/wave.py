@@ -1,4 +1,4 @@
-"""Reader of ngspice wrdata records (the plan, section Characterisation; design review R3, R7).
+"""Reader of ngspice wrdata records (design review R3, R7).
 
 A record is the text that ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`:
 a header line of vector names (the first is time), then one row of numbers per computed time point.

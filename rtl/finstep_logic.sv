@@ -1,6 +1,6 @@
 // finstep_logic: input register and segment decoder of the Finstep DAC.
 //
-// Ports in the plan's order (the plan, section Blocks and ports):
+// Ports:
 //   CLK, RST_N, D[7:0] in; T[14:0], B[3:0] out. Codes are unsigned.
 //
 // - An 8-bit input register captures D on the rising CLK edge.
@@ -9,7 +9,7 @@
 //   release), so the register leaves reset on a clock edge: it captures D first
 //   at the third rising CLK edge after RST_N rises.
 // - T is the thermometer code of q[7:4]; B = q[3:0]. Both are combinational
-//   from the register, with no delay stage (the plan, section Signal path).
+//   from the register, with no delay stage.
 `timescale 1ns / 1ps   // for simulators that need one (Icarus, d_cosim); no delays are used
 `default_nettype none
 

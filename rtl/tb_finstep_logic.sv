@@ -1,9 +1,9 @@
 // tb_finstep_logic: exhaustive self-checking testbench of finstep_logic (Icarus, -g2012).
 //
-// Timing as in the plan, section Signal path: T = 10 ns, CLK rises at jT, the
+// Timing: T = 10 ns, CLK rises at jT, the
 // bench moves D at jT - T/2 (mid-period), the register captures at jT.
 // The expected register value comes from a reference model written from the
-// plan, not from the RTL:
+// block's timing, not from the RTL:
 //   - RST_N low: the register shows 0x80 at once, with no clock edge;
 //   - after RST_N rises, the register holds 0x80 through the first two rising
 //     edges (two-flop synchroniser) and captures D at the third (SYNC_EDGES);
@@ -145,7 +145,7 @@ module tb_finstep_logic;
   initial begin
     for (int c = 0; c < 256; c++) codes_seen[c] = 0;
 
-    // Reset from power-up with D moving, released at a falling edge (the plan's sequence framing).
+    // Reset from power-up with D moving, released at a falling edge (the wideband bench's framing).
     #(TCLK);                                  // first rising edge
     for (int k = 0; k < 4; k++) cycle(8'(k * 53 + 1));
     release_and_follow(5.5, 1);

@@ -1,10 +1,9 @@
-* dac_core: clock buffer, 19 latch drivers and dac_array of Finstep (the plan, sections Signal path and
-* Blocks and ports). Hand-written SPICE level.
+* dac_core: clock buffer, 19 latch drivers and dac_array
 * Ports: VDDA VDDD VSS CLK T14..T0 B3..B0 IREF OUTP OUTN. Index 18..4 of GP/GN are T14..T0 (unary),
 * 3..0 are B3..B0 (binary). Every latch driver captures its bit on the falling edge of CLK and drives
 * GPk = not bit, GNk = bit into dac_array (GPk low steers cell k to OUTP).
 * The clock buffer is a kit standard cell on VDDD; it alone drives the 19 latch clock inputs, so the
-* cell-to-cell skew at the switch gates comes from the clock net only (the plan, Budgets: timing).
+* cell-to-cell skew at the switch gates comes from the clock net only (error budget, timing).
 * The gate lines' estimated wire (10 fF each) is in dac_array; the clock net's is below.
 .subckt dac_core VDDA VDDD VSS CLK T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0
 + IREF OUTP OUTN

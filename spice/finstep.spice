@@ -1,6 +1,6 @@
 * finstep: the top level of the DAC, the logic (input register and thermometer decoder, kit cells) and
 * dac_core (clock buffer, 19 latch drivers, dac_array).
-* Ports (the plan, Blocks and ports): VDDA VDDD VSS CLK RST_N D7..D0 IREF OUTP OUTN.
+* Ports: VDDA VDDD VSS CLK RST_N D7..D0 IREF OUTP OUTN.
 * The register captures D on the rising CLK edge; T14..T0 and B3..B0 reach the latch drivers
 * combinationally, which capture them on the falling edge half a period later.
 .subckt finstep VDDA VDDD VSS CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 IREF OUTP OUTN

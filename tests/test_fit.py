@@ -129,7 +129,7 @@ def test_r2_delayed_fir_recovered(symbols):
 
 def test_r2_lead_tap_shows_a_window_misaligned_by_a_symbol():
     """R2's check works: an output that leads its window (a response before the capture edge) gives
-    the lead tap a large share, while the causal one above gives none."""
+    the leading tap a large share, while the causal one above gives none."""
     pulse = _fir_pulse(5)
     early = pulse_output(STREAM_A, pulse)
     shifted = np.roll(early.reshape(-1), -2 * R).reshape(early.shape)    # output two symbols early
@@ -212,6 +212,35 @@ def test_r5_b_unbiased_and_its_standard_error_true(r5_runs):
     assert np.max(np.abs(errors.mean(axis=0))) < 3 * se.max() / np.sqrt(len(r5_runs)) + 0.01
     assert np.sqrt(np.mean(errors ** 2)) == pytest.approx(np.mean(se), rel=0.2)
     assert max(float(full.cond.max()) for _, full, _ in r5_runs) < 10
+
+
+def test_r5_every_phase_within_four_standard_errors_over_50_seeds(r5_runs):
+    """R5 at the estimator's own bound: every phase's b lies within four printed standard errors of the
+    truth, for each of the 50 seeds."""
+    for _, full, b_true in r5_runs:
+        assert np.all(np.abs(full.b - b_true) <= 4 * full.b_se)
+
+
+def test_r3_fresh_error_at_the_least_squares_bound():
+    """R3 at the estimator's own bound: with a noise-like residue, A's constant and h1 read B's SDR low and
+    B's own fit reads it high, 10 log10((N + p)/(N - p)) apart on average (p = 1 + L R unknowns on
+    N = rows x R samples), within 20 %. Averaged over 20 noise seeds at SDR 40 dB."""
+    h1 = random_kernel(11)
+    rows_b = codes.fitted_rows()
+    n, p = len(ROWS) * R, 1 + codes.L * R
+    bound = 10 * np.log10((n + p) / (n - p))
+    errors = []
+    for seed in range(20):
+        rng = np.random.default_rng(700 + seed)
+        y = {}
+        for name, stream in (("a", STREAM_A), ("b", STREAM_B)):
+            clean = polyphase_output(stream, h1=h1)
+            y[name] = clean.copy()
+            y[name][ROWS] += noise_for(clean[ROWS], 40, rng)
+        fitted = fit.linear(y["a"], STREAM_A, ROWS)
+        own = fit.linear(y["b"], STREAM_B, rows_b).sdr_db
+        errors.append(own - fit.predict(fitted, y["b"], STREAM_B, rows_b)[2])
+    assert np.mean(errors) == pytest.approx(bound, rel=0.2)
 
 
 def test_r5_ill_conditioned_phase_refused():

@@ -1,8 +1,8 @@
-* finstep_ideal: an ideal behavioural DAC with the ports of finstep (the plan, Blocks and ports), for the
+* finstep_ideal: an ideal behavioural DAC with the ports of finstep, for the
 * calibration deck that proves the measurement chain (design review R7). It is run by the tests through
 * the very deck writer and post of finstep.wideband.
 *
-* Timing as the real DAC (the plan, Signal path): the register captures D at the rising CLK edge jT; the
+* Timing as the real DAC: the register captures D at the rising CLK edge jT; the
 * latch stage passes it on at the falling edge jT + T/2, delayed by tld; the output current then steps
 * within a few ps. Each storage node is a 1 pF capacitor that tracks its input through a conductance of
 * 0.1 S (tau = 10 ps) while its clock phase is on and holds (tau > 1 s) while it is off:
