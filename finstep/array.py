@@ -1,0 +1,101 @@
+"""INL and DNL of the drawn array alone, from its 19 cell currents (cs_array.toml's row inl).
+
+Input: the array bench's array.dat, ngspice `print` lines `i(vNAME) = VALUE`, one for each held drain:
+C14..C0 (the unary cells, C0 turned on first, as in dac_array: cs_array port Ct is unary cell t) and
+CB3..CB0 (the binary cells, CBb carrying bit b). Each current is in amperes, the array's current into
+the held drain (positive). A missing, repeated or unknown name, a garbled number, nan or inf, or a current
+that is not positive is refused with exit 2 and no figure.
+
+Transfer: y(code) = sum of the unary cells t < code // 16, plus the binary cells of the bits of code % 16,
+code 0..255. INL and DNL against the least-squares line, in LSB of its gain (as finstep.static):
+- inl_abs_lsb: max |INL| over the 256 codes;
+- dnl_abs_lsb: max |DNL| over the 255 steps.
+
+Usage: python3 -m finstep.array FILE
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+UNARY = [f"c{t}" for t in range(15)]              # cs_array C0..C14: unary cells 0..14
+BINARY = [f"cb{b}" for b in range(4)]             # cs_array CB0..CB3: bits 0..3
+NAMES = UNARY + BINARY
+_LINE = re.compile(r"^\s*i\(v([a-z0-9]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class ArrayError(Exception):
+    """An array.dat that is not the 19 cells' currents."""
+
+
+def read(path):
+    """{cell name (lower case): current, A} of the 19 cells, checked."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as cause:
+        raise ArrayError(f"{path}: cannot read: {cause}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = _LINE.match(line)
+        if not match:
+            raise ArrayError(f"{path}, line {number}: not 'i(vNAME) = VALUE': {line.strip()[:40]!r}")
+        name, word = match.group(1).lower(), match.group(2)
+        if name not in NAMES:
+            raise ArrayError(f"{path}, line {number}: unknown cell {name!r}")
+        if name in found:
+            raise ArrayError(f"{path}, line {number}: cell {name!r} twice")
+        if not _NUMBER.fullmatch(word):
+            raise ArrayError(f"{path}, line {number}: garbled number {word[:30]!r}")
+        value = float(word)
+        if not math.isfinite(value) or value <= 0:
+            raise ArrayError(f"{path}, line {number}: cell {name!r} carries {value!r} A, not a positive current")
+        found[name] = value
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise ArrayError(f"{path}: no current for {', '.join(missing)}")
+    return found
+
+
+def transfer(currents):
+    """y(code), A, for code 0..255: thermometer of the upper nibble plus the binary lower nibble."""
+    unary = np.array([currents[name] for name in UNARY])
+    binary = np.array([currents[name] for name in BINARY])
+    code = np.arange(256)
+    upper, lower = code // 16, code % 16
+    on = np.arange(15)[None, :] < upper[:, None]
+    bits = (lower[:, None] >> np.arange(4)[None, :]) & 1
+    return code, on @ unary + bits @ binary
+
+
+def figures(code, y):
+    gain, offset = np.polyfit(code, y, 1)
+    if not gain > 0:
+        raise ArrayError(f"the least-squares line does not rise (gain {gain:.3e} A per code): no LSB")
+    inl = (y - (gain * code + offset)) / gain
+    dnl = np.diff(y) / gain - 1
+    return {"inl_abs_lsb": float(np.max(np.abs(inl))), "dnl_abs_lsb": float(np.max(np.abs(dnl)))}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m finstep.array FILE", file=sys.stderr)
+        return 2
+    try:
+        values = figures(*transfer(read(argv[0])))
+    except ArrayError as error:
+        print(f"array: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
