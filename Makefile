@@ -3,15 +3,17 @@
 # make logic-netlist Yosys synthesis of rtl/ -> build/netlist/finstep_logic.spice
 # make logic-tb      the RTL testbench (Icarus); prints failures = N
 # make latch-bench   the latch driver's own bench at tt
-# make core-check    a dac_core transient at tt, every bit toggling
+# make core-check    the switch_node bench of dac_core at tt, every bit toggling
 # make deps          the Python packages (pip, requirements.txt)
 # make stimulus      the committed wideband stimulus, from finstep.codes
 # make test          pytest, then the sign-off run (the README's test command)
 # make wideband      the main job: the wideband characterisation at tt
+# make crossings     the crossed corners (sf, fs, ff at 1.08 V, passives against transistors), outside CI
 
 CELLS := latch_driver sw_pair cs_array bias_mirror rload
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export PDK := ihp-sg13g2
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists logic-netlist logic-tb latch-bench core-check stimulus test wideband clean
 all: netlists logic-netlist
@@ -28,6 +30,7 @@ logic-tb:
 	bash scripts/logic_tb.sh
 
 logic-netlist: build/netlist/finstep_logic.spice
+	python3 scripts/check_cells.py
 build/netlist/finstep_logic.spice: rtl/finstep_logic.sv rtl/thermo_decoder.sv scripts/synth.ys scripts/logic_netlist.py
 	TMPDIR=/tmp yosys -q -c scripts/synth.ys
 	python3 scripts/logic_netlist.py
@@ -35,29 +38,60 @@ build/netlist/finstep_logic.spice: rtl/finstep_logic.sv rtl/thermo_decoder.sv sc
 stimulus:
 	python3 -m finstep.codes --write stimulus
 
-# The latch driver's own bench at tt (crossing, switch node, delay, energy), standalone
+# The latch driver's own bench at tt (crossing, switch node, delay, energy, both switches off)
 latch-bench: netlists
-	mkdir -p build/latch_bench
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/latch_bench/
-	echo 'set num_threads=1' >> build/latch_bench/.spiceinit
-	cd build/latch_bench && ngspice -b ../../benches/latch_driver.sp
+	signoff sim --out build/latch_bench signoff/finstep.toml latch_driver --corner tt
 
-# A design check of dac_core at tt (every bit toggling): crossing, skew, switch node, power; standalone
+# The switch_node bench of dac_core at tt (every bit toggling): common-source node, skew, gate delay
 core-check: netlists
-	mkdir -p build/core_check
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/core_check/
-	echo 'set num_threads=1' >> build/core_check/.spiceinit
-	cd build/core_check && ngspice -b ../../benches/core_toggle.sp && python3 ../../benches/core_toggle.py
+	signoff sim --out build/core_check signoff/finstep.toml switch_node --corner tt
 
 # The main job: the wideband characterisation of the whole DAC at tt (two transistor transients, fitted)
-wideband: deps netlists logic-netlist
+wideband: deps netlists logic-netlist extract
 	signoff sim signoff/finstep.toml wideband --corner tt
 
 # The tests: the estimator's cases, then the sign-off run; the list of what is still unmet is printed
-test: deps netlists logic-netlist
+test: deps netlists logic-netlist extract
 	python3 -m pytest -q tests
-	status=0; signoff run signoff/finstep.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending: what is not met yet, and why"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# Numerics ladder of the wideband bench at tt and ss_hot: the bench's own run at each corner (its header and
+# cells), then a 60-symbol slice of sequence A at three rungs of reltol and max step (at most 4 ngspice at once)
+.PHONY: numerics
+numerics: deps netlists logic-netlist
+	signoff sim -j 2 --out build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot
+	python3 -m finstep.ladder --signoff-out build/numerics/signoff --corner tt,ss_hot --jobs 4
+
+# The drawn current-source array (layout/cs_array.tcl, Magic in batch): build/layout/cs_array.{mag,gds}
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout extract array-rc
+layout: build/layout/cs_array.gds
+build/layout/cs_array.gds: layout/cs_array.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cs_array.tcl </dev/null
+	test -s build/layout/cs_array.gds
+
+# The project's own extraction of the array for the whole DAC (design review D1): Magic, C only,
+# parallel devices merged, shorted dummies dropped -> build/extract/cs_array.spice; prints device counts
+extract: build/extract/cs_array.spice
+build/extract/cs_array.spice: build/layout/cs_array.gds build/xschem/cs_array.spice scripts/extract_array.tcl scripts/extract_array.py
+	rm -rf build/extract && mkdir -p build/extract
+	cd build/extract && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../scripts/extract_array.tcl </dev/null
+	signoff extract signoff/cs_array.toml cs_array
+	python3 scripts/extract_array.py build/extract/cs_array_magic.spice $@ build/xschem/cs_array.spice build/extracted/cs_array.spice
+
+# The drop on VDDA and VBP across the drawn array, once, by an R-and-C extraction of the array bench at tt
+# (outside CI; budget 100 uV on any unit's V_SG): build/array_rc
+array-rc: build/layout/cs_array.gds netlists
+	python3 scripts/array_rc.py
+
+# Crossed corners, outside CI (benches/crossings/crossings.toml): each block's shortest bench once at sf and fs
+# (1.08 V, -40 and 105 C), ff at 1.08 V and 105 C, ss with bcs passives at -40 C and ff with wcs passives at
+# 105 C, held to the project's limits; table in build/crossings/spec/table.md. Two ngspice at once.
+.PHONY: crossings
+crossings: netlists logic-netlist build/extract/cs_array.spice
+	signoff run -j 2 --only spec --out build/crossings benches/crossings/crossings.toml

@@ -1,6 +1,6 @@
 Finstep latch_driver bench: crossing, switch-node excursion, delay and energy of one latch driver
 * What runs: two copies of the latch driver, each with its own supply and clock source, see the same D.
-* Copy 1 drives the switch pair of the plan (section Budgets, switch node): two sg13_lv_pmos 8u/0.13u
+* Copy 1 drives an 8u switch pair (error budget, switch node): two sg13_lv_pmos 8u/0.13u
 * ng=2 sharing the source node cs, bulks at VDDA, drains held at 0.125 V. Copy 2 drives the project's
 * sw_pair at weight 16 (16u/0.13u ng=4, bulks on the common source), the load every driver sees in
 * dac_array (binary cells carry dummy gate load). Each common-source node is fed by 16 units (62.75 uA)
@@ -16,13 +16,10 @@ Finstep latch_driver bench: crossing, switch-node excursion, delay and energy of
 * spread (ps); output edges 10-90 % (ps); energy from VDDD per cycle (fJ) toggling, holding and for
 * random data (their mean); the capacitance of the CLK input (fF) and its C V^2 (fJ); the power of
 * 19 drivers at 100 MHz with random data, clock inputs' C V^2 included (uW; the clock buffer's own
-* power is not). Copy 2 (prefix sw16_): crossing, common-source excursion and delays.
-* A run by hand uses the typical corner below; signoff replaces models, temperature and vdd/vddd.
-
-.lib cornerMOSlv.lib mos_tt
-.include ../build/xschem/latch_driver.spice
-.include ../build/xschem/sw_pair.spice
-.param vdd=1.2 vddd=1.2
+* power is not). Copy 2 (prefix sw16_): crossing, common-source excursion, delays, the least gate drive
+* of the more-on switch at any instant (sw16_drive_min_mv, V(cs) less the lower gate) and both_off = 1 when
+* that falls below v_off_mv, the drive at which one such switch carries a tenth of the cell's current.
+* Run by signoff (models, temperature, vdd and vddd from its header): make latch-bench at tt.
 
 VDDD vddd 0 {vddd}
 VDDD2 vddd2 0 {vddd}
@@ -57,7 +54,13 @@ CCS vdda cs 30f
 * copy 2: the project's switch pair, weight 16, same common-source model
 CWP2 gp2 0 10f
 CWN2 gn2 0 10f
-XSW2 vdda cs2 gp2 gn2 drp drn sw_pair wt=16
+XSW2 vdda cs2 gp2 gn2 drp2 drn2 sw_pair wt=16
+VDRP2 drp2 0 0.125
+VDRN2 drn2 0 0.125
+* off level: one switch of the pair, gate at 0, carrying a tenth of the cell's current
+XSWOFF droff 0 soff soff sg13_lv_pmos w=16u l=0.13u ng=4
+VDROFF droff 0 0.125
+IOFF vdda soff 6.275u
 ICS2 vdda cs2 62.75u
 CCS2 vdda cs2 30f
 
@@ -107,6 +110,8 @@ let gn44 = bad
 let gp54 = bad
 let gn54 = bad
 let gp69 = bad
+let dmin2 = bad
+let voff = bad
 let gn69 = bad
 * the operating point must converge by itself (no transient fallback)
 op
@@ -148,6 +153,11 @@ meas tran hx3 max v(cs2) from=34.7n to=44.7n
 meas tran lx3 min v(cs2) from=34.7n to=44.7n
 meas tran hx4 max v(cs2) from=44.7n to=54.7n
 meas tran lx4 min v(cs2) from=44.7n to=54.7n
+* gate drive of the more-on switch, from the first transition on
+let glow2 = (v(gp2) + v(gn2) - abs(v(gp2) - v(gn2)))/2
+let drive2 = v(cs2) - glow2
+meas tran dmin2 min drive2 from=14.7n to=70n
+meas tran voff find v(soff) at=1n
 * output edges, 90 % to 10 % and 10 % to 90 %
 meas tran tf3a when v(gn)=v90 fall=1 from=34.9n
 meas tran tf3b when v(gn)=v10 fall=1 from=34.9n
@@ -170,7 +180,7 @@ meas tran gn54 find v(gn) at=54.5n
 meas tran gp69 find v(gp) at=69.5n
 meas tran gn69 find v(gn) at=69.5n
 let missing = 0
-foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 cs5 mx3 mn3 mx4 mn4 mx5 mn5 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold qclk vs ux3 ux4 wx3 wx4 ds3 ds4 hx3 lx3 hx4 lx4 gp44 gn44 gp54 gn54 gp69 gn69
+foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 cs5 mx3 mn3 mx4 mn4 mx5 mn5 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold qclk vs ux3 ux4 wx3 wx4 ds3 ds4 hx3 lx3 hx4 lx4 dmin2 voff gp44 gn44 gp54 gn54 gp69 gn69
   if $m < -1e29
     echo "ERROR: measure $m did not run"
     let missing = missing + 1
@@ -227,6 +237,12 @@ let sw16_cs_down_mv = max(ds3 - lx3, ds4 - lx4)*1e3
 let sw16_cs_excursion_mv = max(sw16_cs_up_mv, sw16_cs_down_mv)
 let sw16_delay_fall_ps = (ux3 - tc3)*1e12
 let sw16_delay_rise_ps = (ux4 - tc4)*1e12
+let sw16_drive_min_mv = dmin2*1e3
+let v_off_mv = voff*1e3
+let both_off = 0
+if dmin2 < voff
+  let both_off = 1
+end
 echo "logic_errors = $&errs"
 echo "cross_rise_mv = $&cross_rise_mv"
 echo "cross_fall_mv = $&cross_fall_mv"
@@ -253,5 +269,8 @@ echo "sw16_cs_down_mv = $&sw16_cs_down_mv"
 echo "sw16_cs_excursion_mv = $&sw16_cs_excursion_mv"
 echo "sw16_delay_rise_ps = $&sw16_delay_rise_ps"
 echo "sw16_delay_fall_ps = $&sw16_delay_fall_ps"
+echo "sw16_drive_min_mv = $&sw16_drive_min_mv"
+echo "v_off_mv = $&v_off_mv"
+echo "both_off = $&both_off"
 .endc
 .end

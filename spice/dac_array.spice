@@ -1,6 +1,6 @@
 * dac_array: bias, current-source array, switches and loads of Finstep; no clocked part, so that
 * DC benches drive the switch gates from ideal sources (design review R1).
-* Ports (the plan, Blocks and ports): VDDA VSS GP18..GP0 GN18..GN0 IREF OUTP OUTN.
+* Ports: VDDA VSS GP18..GP0 GN18..GN0 IREF OUTP OUTN.
 * Index 18..4 are the unary cells (T14..T0), 3..0 the binary cells B3..B0. GPk low steers cell k to OUTP.
 * Estimated wire loads are named capacitors Cw_*; they go when the array is drawn and extracted.
 .subckt dac_array VDDA VSS GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN
@@ -29,7 +29,7 @@ Xsw2 VDDA CS2 GP2 GN2 OUTP OUTN sw_pair wt=4
 Xsw1 VDDA CS1 GP1 GN1 OUTP OUTN sw_pair wt=2
 Xsw0 VDDA CS0 GP0 GN0 OUTP OUTN sw_pair wt=1
 * dummy gate load of the binary cells: every latch driver sees a unary pair's 16u of switch gate
-* (the plan, Blocks and ports); each dummy is a PMOS of the missing width, S, D and B on VDDA.
+* each dummy is a PMOS of the missing width, S, D and B on VDDA.
 XdumP3 VDDA GP3 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XdumN3 VDDA GN3 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XdumP2 VDDA GP2 VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=3 m=1
@@ -39,11 +39,11 @@ XdumN1 VDDA GN1 VDDA VDDA sg13_lv_pmos w=14u l=0.13u ng=3 m=1
 XdumP0 VDDA GP0 VDDA VDDA sg13_lv_pmos w=15u l=0.13u ng=3 m=1
 XdumN0 VDDA GN0 VDDA VDDA sg13_lv_pmos w=15u l=0.13u ng=3 m=1
 * estimated wire loads (error budget, bandwidth and timing): gate lines 10 fF each from the latch
-* driver to its pair; common-source nodes 5 fF; each output bus 60 fF along the 19 cells; bias lines.
+* driver to its pair; common-source nodes 5 fF (the wire from the array's drain bar to its switch pair,
+* not drawn); each output bus 60 fF along the 19 cells. The bias lines' estimates (Cw_vbp, Cw_vbc) went
+* when the array was drawn: its extraction carries VBP and VBC across the array.
 Cw_outp OUTP VSS 60f
 Cw_outn OUTN VSS 60f
-Cw_vbp VBP VDDA 100f
-Cw_vbc VBC VDDA 100f
 Cw_gp18 GP18 VSS 10f
 Cw_gn18 GN18 VSS 10f
 Cw_cs18 CS18 VSS 5f
