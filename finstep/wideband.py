@@ -1,36 +1,13 @@
-"""The wideband command bench of Finstep (the plan, sections Benches and Characterisation; the
-specification, section 2.1; design review R2, R3, R5, R7, R9).
+"""Wideband bench of Finstep: decks A and B of the whole DAC, run side by side and fitted.
 
-It writes decks A and B in the run folder (each: .include of the header and the cells' netlist, the DUT's
-SPICE levels by absolute path, the bench sources, the breakpoint source, .tran with the max step, one
-thread, wrdata of the needed vectors), runs them as two concurrent ngspice processes, fails (exit 1,
-message on stderr) when either fails, its operating point fails or it writes no record, refuses (exit 2)
-a record that is short, garbled or misses a sample instant, then fits both records and prints
-`name = value` lines:
-
-  sdr_db            A: one constant + h1 (the specification 2.1)
-  bw_mhz            A: where |H1|/|H1(0)| departs 3 dB from the zero-order-hold sinc, h1 of the full fit
-  b_pp_lsb          A: peak-to-peak of b (full fit: b, h1, h2, h3) over the 20 phases, nominal LSB
-  b_rms_lsb         A: RMS of b - mean(b), nominal LSB
-  power_mw          mean of vdd I(VDDA) + vddd I(VDDD) over the 200 symbols, averaged over A and B
-  sdr_fresh_err_db  |SDR of B with A's constant and h1 - SDR of B's own fit|
-  lead_tap_db       A: energy of a lead tap x[j+1] added to the SDR fit, against the h1 part (R2)
-  h2_share_db, h3_share_db, b_share_db   A, full fit: energy of h2, h3, b - mean(b) against h1's
-  cond_max          the worst phase condition number of the full fits of A and B (R5)
-  b_stderr_lsb      A: the largest standard error of b over the phases, nominal LSB
-  sdr_b_db, sdr_pred_b_db   B's own SDR and B's SDR with A's kernels
-  run_s_a, run_s_b  wall time of each ngspice process, s
-
-Every LSB figure uses the nominal 1.96 mV (the specification's LSB), not the measured gain.
-
-Run by signoff from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. By hand:
+Signoff runs it from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. By hand:
   python3 -m finstep.wideband --corner tt --dir /tmp/wb          header from $PDK_ROOT, cells from build/xschem
   python3 -m finstep.wideband --header H --netlist N --dut-netlist F --dut-name NAME --dir D
-  python3 -m finstep.wideband --accuracy-check ...               also reruns with reltol/10 and half the
-                                                                 max step and prints the shifts (R7, R9)
+  python3 -m finstep.wideband --accuracy-check ...               also reruns with reltol/10 and half the max step
   python3 -m finstep.wideband --post WAVE_A WAVE_B --vdd V --vddd V   fits two records only
-Exit status: 0 with figures; 1 when a simulation fails; 2 for bad input (a missing file, a refused
-record or stimulus, a fit that refuses), never with a figure.
+Exit status: 0 with figures; 1 when a simulation fails; 2 for bad input (a missing file or .ic node, a
+refused record or stimulus, a fit that refuses), never with a figure. Every LSB figure uses the nominal
+1.96 mV, not the measured gain.
 """
 import argparse
 import json
@@ -47,8 +24,7 @@ from finstep import codes, fit, wave
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The DUT's SPICE levels, included in this order after the header and the cells' netlist (the plan,
-# Blocks and ports). Paths from the project root; the lead edits this list.
+# DUT levels after the header and the cells, from the project root
 DUT_FILES = [
     "spice/dac_array.spice",
     "spice/dac_core.spice",
@@ -58,8 +34,9 @@ DUT_FILES = [
 DUT_NAME = "finstep"
 
 # Simulator settings: their one default place. The accuracy check reruns with reltol / 10 and half the
-# max step (design review R7, R9).
-SIM = {"method": "gear", "reltol": 1e-3, "max_step": 500e-12}
+# max step (design review R7, R9); the numerics ladder (python3 -m finstep.ladder) picks them. KLU only
+# changes the linear solver of the transients, whose decks hold no .noise (known traps: KLU breaks .noise).
+SIM = {"method": "gear", "reltol": 1e-3, "max_step": 500e-12, "klu": True}
 
 VECTORS = ["v(outp)", "v(outn)", "i(vdda)", "i(vddd)"]
 SEQUENCES = ("a", "b")
@@ -158,10 +135,114 @@ def latch_start(dut_name):
     return lines
 
 
-def deck_text(name, header, netlist, dut_files, dut_name, sim, record):
-    """Deck of sequence 'a' or 'b'. All paths absolute."""
+def _spice_lines(path, seen=None):
+    """Logical lines of a SPICE file with its .include files in place: continuations joined, comments and
+    .control blocks dropped. .lib sections hold the kit's models, not the hierarchy, and are not read."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    lines, control = [], False
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        if control or not word or word.startswith("*"):
+            control = control and not word.startswith(".endc")
+            continue
+        if word.startswith("+") and lines:
+            lines[-1] += " " + line.strip()[1:]
+        else:
+            lines.append(line.strip())
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            name = words[1].strip("'\"")
+            target = next((candidate for candidate in (path.parent / name, Path(name)) if candidate.is_file()), None)
+            if target is None:
+                raise BenchError(f"{path} includes {name}, which is missing")
+            found += _spice_lines(target, seen)
+        else:
+            found.append(line)
+    return found
+
+
+def _nodes(words):
+    """(nodes, subckt name or None) of one element line, its parameters dropped."""
+    kind = words[0][0].lower()
+    plain = [word for word in words[1:] if "=" not in word]
+    if kind == "x":
+        return plain[:-1], (plain[-1].lower() if plain else None)
+    count = {"m": 4, "q": 3, "j": 3, "k": 0}.get(kind, 2)
+    if kind == "n":
+        count = len(plain) - 1
+    return plain[:max(count, 0)], None
+
+
+def hierarchy(deck):
+    """{scope: (nets, {instance: subckt})} of a deck and every file it includes; scope '' is the top."""
+    scopes = {"": (set(), {})}
+    stack = [""]
+    for line in _spice_lines(deck):
+        line = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'|\{[^}]*\}", "0", line))
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            scopes[name] = ({word.lower() for word in words[2:] if "=" not in word}, {})
+            stack.append(name)
+        elif first == ".ends":
+            if len(stack) > 1:
+                stack.pop()
+        elif not first.startswith("."):
+            nets, instances = scopes[stack[-1]]
+            nodes, subckt = _nodes(words)
+            nets.update(node.lower() for node in nodes)
+            if subckt:
+                instances[first] = subckt
+    return scopes
+
+
+def check_start(deck):
+    """Every node that the deck's .ic lines name must exist in the netlist that runs, hierarchy included;
+    a renamed instance would otherwise leave its latch driver without a defined start."""
+    scopes = hierarchy(deck)
+    wanted = []
+    for line in _spice_lines(deck):
+        if line.split()[0].lower() == ".ic":
+            wanted += re.findall(r"(?i)\bv\(\s*([^)\s]+)\s*\)", line)
+    missing = []
+    for node in wanted:
+        parts = node.lower().split(".")
+        scope, where = "", "the deck's top level"
+        for part in parts[:-1]:
+            subckt = scopes[scope][1].get(part)
+            if subckt is None:
+                missing.append(f"v({node}): no instance {part} in {where}")
+                break
+            if subckt not in scopes:
+                missing.append(f"v({node}): instance {part} in {where} is of subckt {subckt}, which is not defined")
+                break
+            scope, where = subckt, f"subckt {subckt}"
+        else:
+            if parts[-1] not in scopes[scope][0] and not (scope == "" and parts[-1] == "0"):
+                missing.append(f"v({node}): no net {parts[-1]} in {where}")
+    if missing:
+        raise BenchError(f"{deck}: {len(missing)} of {len(wanted)} .ic nodes are not in the netlist that runs,"
+                         f" first {missing[0]}")
+    return len(wanted)
+
+
+def deck_text(name, header, netlist, dut_files, dut_name, sim, record, tstop=codes.END_T):
+    """Deck of sequence 'a' or 'b', recorded up to tstop. All paths absolute."""
     stream, _ = codes.applied(name)
-    tstop = codes.END_T
     lines = [
         f"* finstep wideband bench, sequence {name.upper()}: written by python3 -m finstep.wideband",
         f"* stimulus: finstep.codes (committed as stimulus/sequence_{name}.txt); T = 10 ns, record to"
@@ -194,6 +275,9 @@ def deck_text(name, header, netlist, dut_files, dut_name, sim, record):
         f"VBRK brk 0 {codes.breakpoint_pwl()}",
         "RBRK brk 0 1MEG",
         f".options method={sim['method']} reltol={sim['reltol']:g}",
+    ]
+    lines += [".options klu"] if sim.get("klu") else []
+    lines += [
         ".save " + " ".join(VECTORS),
         f".tran {codes.DT:g} {tstop:.10e} 0 {sim['max_step']:g}",
         ".control",
@@ -316,12 +400,12 @@ def post(records, vdd, vddd):
         raise BenchError(f"fit refused: {error}") from None
     a = full["a"]
     figures = {
-        "sdr_db": sdr_a.sdr_db,
+        "sdr_db": sdr_a.sdr_db,                                 # constant and h1 only
         "bw_mhz": bw / 1e6,
         "b_pp_lsb": a.b_pp_lsb,
         "b_rms_lsb": a.b_rms_lsb,
         "power_mw": (power["a"] + power["b"]) / 2 * 1e3,
-        "sdr_fresh_err_db": abs(sdr_pred_b - sdr_b.sdr_db),
+        "sdr_fresh_err_db": abs(sdr_pred_b - sdr_b.sdr_db),      # A's kernels on B against B's own fit
         "lead_tap_db": lin_a.lead_db,
         "h2_share_db": a.share_db(a.e_h2),
         "h3_share_db": a.share_db(a.e_h3),
@@ -375,17 +459,18 @@ def _inputs(args):
     return folder, header, netlist, [path.resolve() for path in dut_files], args.dut_name or DUT_NAME
 
 
-def simulate(folder, header, netlist, dut_files, dut_name, sim, tag=""):
-    """Write and run decks A and B; ({name: record path}, {name: seconds})."""
+def simulate(folder, header, netlist, dut_files, dut_name, sim, tag="", sequences=SEQUENCES, tstop=codes.END_T):
+    """Write, check and run the decks of the sequences; ({name: record path}, {name: seconds})."""
     decks, records = {}, {}
-    for name in SEQUENCES:
+    for name in sequences:
         records[name] = folder / f"wave{tag}_{name}.txt"
         if records[name].exists():
             records[name].unlink()
         decks[name] = folder / f"wideband{tag}_{name}.sp"
-        decks[name].write_text(deck_text(name, header, netlist, dut_files, dut_name, sim, records[name]))
+        decks[name].write_text(deck_text(name, header, netlist, dut_files, dut_name, sim, records[name], tstop))
+        check_start(decks[name])
     seconds = run_decks(decks, folder)
-    for name in SEQUENCES:
+    for name in sequences:
         if not records[name].is_file():
             raise SimulationError(f"deck {name.upper()} wrote no record {records[name]}")
     return records, seconds
@@ -408,13 +493,14 @@ def main(argv=None):
     parser.add_argument("--method", default=SIM["method"])
     parser.add_argument("--reltol", type=float, default=SIM["reltol"])
     parser.add_argument("--max-step", type=float, default=SIM["max_step"], help="seconds")
+    parser.add_argument("--sparse", action="store_true", help="ngspice's default Sparse solver in place of KLU")
     parser.add_argument("--accuracy-check", action="store_true",
                         help="also rerun with reltol/10 and half the max step and print the shifts")
     parser.add_argument("--post", nargs=2, metavar=("WAVE_A", "WAVE_B"), help="fit two records only")
     parser.add_argument("--vdd", type=float, help="with --post: the analog supply, V")
     parser.add_argument("--vddd", type=float, help="with --post: the digital supply, V")
     args = parser.parse_args(argv)
-    sim = {"method": args.method, "reltol": args.reltol, "max_step": args.max_step}
+    sim = {"method": args.method, "reltol": args.reltol, "max_step": args.max_step, "klu": not args.sparse}
     try:
         check_stimulus()
         if args.post:
@@ -430,7 +516,7 @@ def main(argv=None):
         figures["run_s_a"], figures["run_s_b"] = seconds["a"], seconds["b"]
         details["sim"] = sim
         if args.accuracy_check:
-            tight = {"method": sim["method"], "reltol": sim["reltol"] / 10, "max_step": sim["max_step"] / 2}
+            tight = dict(sim, reltol=sim["reltol"] / 10, max_step=sim["max_step"] / 2)
             records_t, seconds_t = simulate(folder, header, netlist, dut_files, dut_name, tight, tag="_tight")
             figures_t, details_t = post(records_t, vdd, vddd)
             figures["acc_sdr_shift_db"] = abs(figures_t["sdr_db"] - figures["sdr_db"])

@@ -1,6 +1,8 @@
 """The wideband command bench: framing on synthetic records (design review R3), the deck writer, its
 failures, and the calibration deck of an ideal behavioural DAC run by ngspice through the very same deck
 writer and post (R7)."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -89,7 +91,7 @@ def test_r3_history_from_the_applied_stream_matters(r3):
 
 # -------------------------------------------------------------------------------------------- decks
 
-def test_dut_files_in_the_plan_order():
+def test_dut_files_in_order():
     assert wideband.DUT_FILES == ["spice/dac_array.spice", "spice/dac_core.spice",
                                   "build/netlist/finstep_logic.spice", "spice/finstep.spice"]
     assert wideband.SIM["method"] == "gear"
@@ -154,6 +156,58 @@ def test_failed_operating_point_and_errors_recognised_in_a_log():
         assert not wideband._OP_FAILED.search(line), line
 
 
+# A stand-in for the latch driver's xschem netlist with the nets that latch_start names: the test reads the
+# project's own SPICE levels and needs no build.
+STUB_CELLS = """* stand-in cells for the latch start check
+.subckt latch_driver VDDD VSS CLK D GP GN
+R1 X Y 1k
+.ends latch_driver
+"""
+
+
+def start_case(tmp_path, rename=None):
+    """Header, cells and the DUT's levels (one latch instance renamed if asked) in tmp_path."""
+    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n.param vddd=1.2\n")
+    cells.write_text(STUB_CELLS)
+    files = []
+    for path in wideband.DUT_FILES:
+        text = (ROOT / path).read_text() if (ROOT / path).is_file() else f"* {path} not built\n"
+        if rename and path.endswith("dac_core.spice"):
+            old, new = rename
+            assert f"\n{old} " in text
+            text = text.replace(f"\n{old} ", f"\n{new} ")
+        files.append(tmp_path / Path(path).name)
+        files[-1].write_text(text)
+    return header, cells, files
+
+
+def test_latch_start_nodes_found_in_the_hierarchy(tmp_path):
+    header, cells, files = start_case(tmp_path)
+    deck = tmp_path / "a.sp"
+    deck.write_text(wideband.deck_text("a", header, cells, files, "finstep", wideband.SIM, tmp_path / "w.txt"))
+    assert wideband.check_start(deck) == 38
+
+
+def test_latch_start_on_a_renamed_instance_exits_2(tmp_path):
+    """A latch instance renamed in dac_core leaves its .ic nodes unresolved: exit 2 before ngspice runs."""
+    header, cells, files = start_case(tmp_path, rename=("XL7", "XL7B"))
+    args = ["finstep.wideband", "--header", str(header), "--netlist", str(cells), "--dir", str(tmp_path / "run")]
+    for path in files:
+        args += ["--dut-netlist", str(path)]
+    done = run(args)
+    assert done.returncode == 2, done.stderr
+    assert "v(xdut.xcore.xl7.x): no instance xl7 in subckt dac_core" in done.stderr
+    assert done.stdout == "" and not list((tmp_path / "run").glob("*.log"))
+
+
+def test_latch_start_on_a_missing_net_fails(tmp_path):
+    deck = tmp_path / "a.sp"
+    deck.write_text(STUB_CELLS.replace("R1 X Y", "R1 XX Y") + "XDUT a b c d e f latch_driver\n.ic v(xdut.x)=1\n.end\n")
+    with pytest.raises(wideband.BenchError, match="no net x in subckt latch_driver"):
+        wideband.check_start(deck)
+
+
 def test_changed_stimulus_refused(tmp_path, monkeypatch):
     folder = tmp_path / "stimulus"
     codes.write(folder)
@@ -176,10 +230,10 @@ TAU = 250 * 2e-12       # the ideal DAC's 250 ohm load with the bench's 2 pF: 0.
 
 # The calibration DAC steps its current within 10 ps, far sharper than the transistor DAC's switch edges,
 # and at the wideband bench's default reltol (1e-3) the truncation error after each such step alone reads
-# SDR 54.6 dB (doc/failures.md). The calibration proves the deck writer, sampling and post; it runs at
+# SDR 54.6 dB (Design failures). The calibration proves the deck writer, sampling and post; it runs at
 # the settings it was written for, reltol 1e-4 and a 50 ps max step (69.6 dB at a 500 ps max step). The
-# transistor DAC's numerics at the bench's own settings are proven separately, by its accuracy rerun at tt
-# (README, results; review R7).
+# transistor DAC's numerics at the bench's own settings are proven separately, by the numerics ladder
+# (make numerics; review D2).
 CAL_RELTOL = 1e-4
 CAL_MAX_STEP = 50e-12
 
@@ -260,3 +314,38 @@ def test_r7_accuracy_check_reruns_tighter(calibration):
     tight = (folder / "wideband_tight_a.sp").read_text()
     assert f".options method=gear reltol={CAL_RELTOL / 10:g}" in tight
     assert f" 0 {CAL_MAX_STEP / 2:g}" in [line for line in tight.splitlines() if line.startswith(".tran")][0]
+
+
+# ------------------------------------------------------------------------------------------- ladder
+
+def test_ladder_rungs_and_figures():
+    """The ladder's rungs halve the max step; a rung's RMS difference and b difference to the next rung
+    are read from the slice alone, and the cheapest rung within both limits at every corner is chosen."""
+    from finstep import ladder
+    rungs = ladder.rungs(wideband.SIM)
+    assert [sim["reltol"] for sim in rungs] == [1e-3, 3e-4, 1e-4]
+    assert [sim["max_step"] for sim in rungs] == [wideband.SIM["max_step"] / 2 ** i for i in range(3)]
+    rng = np.random.default_rng(5)
+    count = codes.FIRST + ladder.SYMBOLS
+    base = rng.standard_normal((count, R)) * 50 * LSB
+    offset = np.zeros((count, R))
+    offset[:, 3] = 0.04 * LSB                           # a b difference of 0.04 LSB in one phase
+    results = {}
+    for corner, scale in (("tt", 0.01), ("ss_hot", 0.05)):
+        error = rng.standard_normal((count, R)) * LSB
+        results[corner, 0] = (base + scale * error + offset, 1.0, 10)
+        results[corner, 1] = (base + 0.001 * error, 2.0, 20)
+        results[corner, 2] = (base, 4.0, 40)
+    lines, rows = ladder.table(results, ["tt", "ss_hot"], rungs)
+    assert len(lines) == 2 + 6
+    tt0 = rows[0]
+    assert tt0["rms_lsb"] == pytest.approx(np.sqrt(0.009 ** 2 + 0.04 ** 2 / 20), rel=0.1)
+    assert tt0["b_lsb"] == pytest.approx(0.04, abs=0.01)
+    assert tt0["rest_lsb"] == pytest.approx(0.009 * np.sqrt(53 / 60), rel=0.1)   # the offset goes with the constant
+    assert rows[2]["rms_lsb"] is None
+    assert ladder.cheapest(rows, rungs) == 1            # ss_hot's first rung is 0.05 LSB RMS off
+
+
+def test_ladder_without_the_bench_runs_exits_2(tmp_path):
+    done = run(["finstep.ladder", "--signoff-out", str(tmp_path / "none"), "--dir", str(tmp_path / "ladder")])
+    assert done.returncode == 2 and "header.spice is missing" in done.stderr and done.stdout == ""
