@@ -1,6 +1,6 @@
 * kit_numbers: the kit's figures that the error budget uses, at one corner
 * vsg_unit_mv: V_SG of one unit source (w 8u, l 2u) at 3.922 uA, V_SD 0.25 V; vsg_sw_mv: V_SG of a unary
-* switch (w 16u, l 0.13u, bulk on source) at 62.75 uA, V_SD 0.3 V; cgg_*_ff: gate capacitance at 100 MHz;
+* switch (w 12.8u, l 0.18u, bulk on source) at 62.75 uA, V_SD 0.3 V; cgg_*_ff: gate capacitance at 100 MHz;
 * cout_ff: what loads each output of dac_array besides the bench's 2 pF (code 128; from its RC pole).
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
@@ -13,12 +13,12 @@ Xmu du gu VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 m=1
 Vgs gs 0 0
 Vss ss 0 0
 Vds ds 0 0
-Xms ds gs ss ss sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+Xms ds gs ss ss sg13_lv_pmos w=12.8u l=0.18u ng=4 m=1
 * gate capacitances
 Vcg cg 0 dc 0 ac 1
 Vcs cs 0 0
 Vcd cd 0 0.125
-Xmc cd cg cs cs sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+Xmc cd cg cs cs sg13_lv_pmos w=12.8u l=0.18u ng=4 m=1
 Vcgu cgu 0 dc 0 ac 1
 Vcdu cdu 0 0
 Xmcu cdu cgu VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 m=1

@@ -2,7 +2,7 @@ Finstep latch_driver bench: crossing, switch-node excursion, delay and energy of
 * What runs: two copies of the latch driver, each with its own supply and clock source, see the same D.
 * Copy 1 drives an 8u switch pair (error budget, switch node): two sg13_lv_pmos 8u/0.13u
 * ng=2 sharing the source node cs, bulks at VDDA, drains held at 0.125 V. Copy 2 drives the project's
-* sw_pair at weight 16 (16u/0.13u ng=4, bulks on the common source), the load every driver sees in
+* sw_pair at weight 16 (12.8u/0.18u ng=4, bulks on the common source), the load every driver sees in
 * dac_array (binary cells carry dummy gate load). Each common-source node is fed by 16 units (62.75 uA)
 * from VDDA with 30 fF to VDDA (cascode drain and wire); each gate line has 10 fF of estimated wire.
 * T = 10 ns. CLK starts HIGH (the master follows D from t = 0) and falls at 5 ns + k T with the edges
@@ -58,7 +58,7 @@ XSW2 vdda cs2 gp2 gn2 drp2 drn2 sw_pair wt=16
 VDRP2 drp2 0 0.125
 VDRN2 drn2 0 0.125
 * off level: one switch of the pair, gate at 0, carrying a tenth of the cell's current
-XSWOFF droff 0 soff soff sg13_lv_pmos w=16u l=0.13u ng=4
+XSWOFF droff 0 soff soff sg13_lv_pmos w=12.8u l=0.18u ng=4
 VDROFF droff 0 0.125
 IOFF vdda soff 6.275u
 ICS2 vdda cs2 62.75u

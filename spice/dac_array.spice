@@ -28,16 +28,19 @@ Xsw3 VDDA CS3 GP3 GN3 OUTP OUTN sw_pair wt=8
 Xsw2 VDDA CS2 GP2 GN2 OUTP OUTN sw_pair wt=4
 Xsw1 VDDA CS1 GP1 GN1 OUTP OUTN sw_pair wt=2
 Xsw0 VDDA CS0 GP0 GN0 OUTP OUTN sw_pair wt=1
-* dummy gate load of the binary cells: every latch driver sees a unary pair's 16u of switch gate
-* each dummy is a PMOS of the missing width, S, D and B on VDDA.
-XdumP3 VDDA GP3 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XdumN3 VDDA GN3 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XdumP2 VDDA GP2 VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XdumN2 VDDA GN2 VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XdumP1 VDDA GP1 VDDA VDDA sg13_lv_pmos w=14u l=0.13u ng=3 m=1
-XdumN1 VDDA GN1 VDDA VDDA sg13_lv_pmos w=14u l=0.13u ng=3 m=1
-XdumP0 VDDA GP0 VDDA VDDA sg13_lv_pmos w=15u l=0.13u ng=3 m=1
-XdumN0 VDDA GN0 VDDA VDDA sg13_lv_pmos w=15u l=0.13u ng=3 m=1
+* dummy gate load of the binary cells: a PMOS of half the missing switch width (0.8u a unit, l 0.18u),
+* S, D and B on VDDA. Half, not all of it: a binary cell's common-source node is heavy for its current
+* (its wire does not scale with the weight), so its current follows its gate later than a unary cell's.
+* The lighter load lets the binary gates lead a little; the gate skew falls and the glitch's
+* direction-dependent part with it (error budget, glitch).
+XdumP3 VDDA GP3 VDDA VDDA sg13_lv_pmos w=3.2u l=0.18u ng=2 m=1
+XdumN3 VDDA GN3 VDDA VDDA sg13_lv_pmos w=3.2u l=0.18u ng=2 m=1
+XdumP2 VDDA GP2 VDDA VDDA sg13_lv_pmos w=4.8u l=0.18u ng=3 m=1
+XdumN2 VDDA GN2 VDDA VDDA sg13_lv_pmos w=4.8u l=0.18u ng=3 m=1
+XdumP1 VDDA GP1 VDDA VDDA sg13_lv_pmos w=5.6u l=0.18u ng=3 m=1
+XdumN1 VDDA GN1 VDDA VDDA sg13_lv_pmos w=5.6u l=0.18u ng=3 m=1
+XdumP0 VDDA GP0 VDDA VDDA sg13_lv_pmos w=6u l=0.18u ng=3 m=1
+XdumN0 VDDA GN0 VDDA VDDA sg13_lv_pmos w=6u l=0.18u ng=3 m=1
 * estimated wire loads (error budget, bandwidth and timing): gate lines 10 fF each from the latch
 * driver to its pair; common-source nodes 5 fF (the wire from the array's drain bar to its switch pair,
 * not drawn); each output bus 60 fF along the 19 cells. The bias lines' estimates (Cw_vbp, Cw_vbc) went

@@ -17,7 +17,7 @@ Xckbuf CLKL CLK VDDD VSS sg13g2_buf_16
 * Skew estimate (not simulated here, the net is lumped): a 1 um wide spine (about 20 ohm at
 * 0.1 ohm/sq) driven at its centre has an Elmore delay under 5 ps to its ends, within the 20 ps budget;
 * to be checked on the drawn layout. In the transient, the gate crossings of unary and binary cells differ
-* by up to 5 ps (7 ps ss_hot): the binary cells' dummy gate load is not equal to a unary pair's.
+* by up to 2 ps at tt (4 ps ss_hot): the binary cells carry half the missing gate load (dac_array).
 Cw_clk CLKL VSS 40f
 * latch drivers (ports VDDD VSS CLK D GP GN)
 XL18 VDDD VSS CLKL T14 GP18 GN18 latch_driver

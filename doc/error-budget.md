@@ -131,22 +131,55 @@ Measured (`signoff sim signoff/finstep.toml glitch --corner C`, array extracted)
 
 | corner | glitch_pvs | 15->16 | 16->15 | 127->128 | 128->127 | 239->240 | 240->239 |
 |---|---|---|---|---|---|---|---|
-| tt | 1.07 | 1.07 | 0.39 | 0.43 | -0.31 | -0.38 | -0.91 |
-| ss_cold | 1.20 | 1.20 | 0.56 | 0.41 | -0.26 | -0.58 | -0.97 |
-| ss_hot | 1.26 | 1.26 | 0.57 | 0.45 | -0.33 | -0.60 | -1.14 |
-| ff_cold | 0.91 | 0.91 | 0.28 | 0.38 | -0.31 | -0.25 | -0.78 |
+| tt | 0.72 | 0.72 | 0.31 | 0.29 | -0.18 | -0.27 | -0.59 |
+| ss_cold | 0.81 | 0.81 | 0.40 | 0.30 | -0.17 | -0.37 | -0.64 |
+| ss_hot | 0.85 | 0.85 | 0.49 | 0.27 | -0.16 | -0.49 | -0.74 |
+| ff_cold | 0.64 | 0.64 | 0.21 | 0.27 | -0.20 | -0.17 | -0.52 |
 
-The row (<= 1 pV s) is missed at tt, ss_cold and ss_hot. The glitch is the transition itself: at tt
-nearly all of it lies in the 1.5 ns after the capture edge, and the settled levels differ by under
-0.01 LSB. Each pick splits into a part that changes sign with the direction (about 0.35-0.45 pV s,
-as if the unary cell steered 10-15 ps before the binary cells it replaces) and a part that keeps
-its sign in both directions, positive near code 16 and negative near code 240 (about 0.4-0.9 pV s).
-The second grows with the common-source capacitance: 30 fF more on each node raised it by 0.2 pV s at
-tt, and the drawn array's drain bars raised tt from 1.01 (schematic) to 1.07 pV s. We read it as the
-node moving between its resting values with the on-switch's drain low and high (the 0.13u switch's
-drain-induced barrier lowering): each switching cell's C_cs dV flows into or out of its new output. A
-0.18u switch at 1.4u per unit cut that part from 0.58 to 0.49 pV s at tt on the schematic array, but
-its gates move more slowly and the other part rose from 0.43 to 0.55, so it was not taken.
+The row (<= 1 pV s) is met at every corner. The glitch is the transition itself: nearly all of it
+lies in the 1.5 ns after the capture edge, and the settled levels differ by under 0.01 LSB. Each pick
+splits into a part s that keeps its sign in both directions, half the sum of a -> b and b -> a,
+positive near code 16 and negative near code 240, and a part x that changes sign with the direction,
+half the difference. Both come from the common-source node. The node rests higher when its cell
+drives the high output than when it drives the low one, because a short switch's current depends on
+its drain voltage. Each transition moves the node by that step, so C_cs times the step flows into the
+low output whatever the direction (s). The move also takes C_cs times the step over the cell's
+current, and a binary cell's node is heavy for its current, since its wire does not scale with the
+weight. Its current therefore follows its gate later than a unary cell's (x). A run at tt with a
+probe in each switch's drain showed the binary cells' currents moving 6 to 45 ps after the unary
+cell's, while all gates crossed together.
+
+The first switch, 16u/0.13u, stepped its node by 13 mV at tt, and the row read 1.07 tt, 1.20 ss_cold,
+1.26 ss_hot and 0.91 ff_cold. The switch is now 0.8u a unit at l 0.18u (12.8u for a unary cell, about
+a tenth more gate area than before), which brings the step down to 9 mV, and the binary cells' dummy
+gate load is half the missing width, so the binary gates lead a little. Earlier, 30 fF of MIM on
+each node raised the glitch at tt from 1.01 to 1.21 pV s on the schematic array. The candidates below
+were measured at tt on variant decks of the same bench (extracted array), with s and x of 15 <-> 16:
+
+| switch, per unit | binary dummies | glitch_pvs | s | x | note |
+|---|---|---|---|---|---|
+| 1u, l 0.13u | full | 1.07 | 0.73 | 0.34 | first design |
+| 1u, l 0.13u | none | 0.98 | 0.73 | 0.26 | |
+| 1u, l 0.13u | full, S and D on the cell's own node | 1.44 | 1.10 | 0.34 | |
+| 1u, l 0.13u, 10 fF more on each unary gate | full | 1.01 | 0.73 | 0.28 | |
+| 1u, l 0.13u, CLKB inverter PMOS 2.0u | full | 1.08 | 0.75 | 0.33 | |
+| 1.4u, l 0.18u | full for a 1u switch | 1.04 | 0.58 | 0.46 | gates slower |
+| 1.15u, l 0.15u | full | 1.05 | 0.64 | 0.41 | |
+| 0.75u, l 0.13u | full | 0.92 | 0.69 | 0.23 | switch node 31.6 mV at ss_hot |
+| 0.5u, l 0.13u | full | 0.77 | 0.66 | 0.11 | |
+| 0.55u, l 0.24u | full | 0.56 | 0.41 | 0.15 | headroom 46 mV at ss_cold; switch node 30.6 mV at ss_hot |
+| 0.72u, l 0.18u | full | 0.73 | 0.51 | 0.23 | switch node 30.05 mV at ss_hot |
+| 0.8u, l 0.18u | full | 0.77 | 0.51 | 0.26 | met at every corner, 0.94 at ss_hot |
+| 0.8u, l 0.18u | half | 0.72 | 0.52 | 0.21 | taken |
+
+A narrower switch leaves less capacitance on the node, so the switch node rises further while both
+switches are off, and it lifts the node into the cascode's headroom. The taken switch keeps both
+rows, with less margin than before: the switch node at ss_hot reads 29.1 mV (limit 30, before 26.9)
+and the headroom at ss_cold 58 mV (limit 50, before 61). At tt, ss_cold, ss_hot and ff_cold the
+switch node reads 22.2, 25.6, 29.1 and 26.2 mV, the skew 2.0, 3.5, 3.8 and 1.1 ps, the headroom 126,
+58, 71 and 144 mV and rout 6.57, 7.42, 6.39 and 6.29 Mohm. The static bench at tt reads an INL of
+0.0049 LSB and a DNL of 0.0095 LSB, and the latch driver bench reads no logic errors at the four
+corners.
 
 ## Bias lines
 
@@ -221,28 +254,89 @@ the sources is below that above 1 MHz. The model's .noise run (third issue) repl
 SDR >= 46 dB tt, >= 43 dB each corner (limit 40): error RMS <= 0.35 LSB = static 0.1 (+) b 0.15
 (+) dynamic 0.3 (+) numerics 0.03, against a signal of 73.9 LSB RMS.
 
-## Numerics (review R7)
+## Numerics (review R7, D2)
 
 Sample instants are breakpoints (a PWL corner every T/20), so samples are computed, not interpolated.
-The tt rerun with a tenth of the reltol and half the max step must move SDR < 0.3 dB and b < 0.05 LSB;
-the cheapest settings that pass stay. Measured at tt (the wideband bench of `signoff run
-signoff/finstep.toml`, then `python3 -m finstep.wideband --corner tt --reltol 1e-4 --max-step 250e-12`,
-the same decks with the kit's tt models): reltol 1e-3 and 500 ps gave SDR 57.40 dB, b 0.016 LSB pp;
-reltol 1e-4 and 250 ps gave 58.67 dB and 0.026 LSB pp. SDR moved 1.27 dB: the numerics take more than
-their 0.03 LSB share at reltol 1e-3 (about 0.1 LSB RMS), and the check is missed (signoff/pending:
-numerics). The bench keeps reltol 1e-3 for run time; its SDR reads low.
+The numerics budget is stated in LSB: the bench's differential output may differ from the next tighter
+rung of a ladder by at most 0.03 LSB RMS, sample by sample on the T/20 grid, at tt and at ss_hot, with
+b within 0.05 LSB at every phase. `make numerics` runs the wideband bench at both corners and then the
+ladder on a 60-symbol slice of sequence A after its preamble (symbols 16 to 75). The ladder's decks come
+from the bench's own deck writer, around the header and cells that signoff wrote for the bench. Its
+rungs are reltol 1e-3, 3e-4 and 1e-4 with the max step halved at each (500, 250, 125 ps), gear and KLU.
+We also print what is left of each difference after a constant and a linear kernel are fitted out
+phase by phase, which is the part that the SDR fit counts as distortion.
 
-## Run time (review R9)
+Measured on the schematic array with `make numerics`, that is `signoff sim -j 2 --out
+build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot` and then `python3 -m
+finstep.ladder --signoff-out build/numerics/signoff --corner tt,ss_hot --jobs 4` (four ngspice at once,
+with two to four other simulations on the machine):
 
-The kit's PSP costs about 7 us per device per Newton iteration on an idle machine, and about twice that
-with eight simulations at once. Device count of the whole DAC: array, bias and load 50 (one source
-instance per cell), switches and dummies 46, latch drivers 19 x 26 = 494, clock buffer 1 kit cell,
-logic 428: about 1,020 MOS devices. A wideband run is 2.24 us (224 symbols: reset, synchroniser,
-preamble, 200 codes, tail) with a breakpoint every T/20. Measured (signoff run, all four corners at
-once, eight ngspice processes on eight cores): 31-35 min per process at tt, ss_hot and ff_cold, 47 min at ss_cold; a
-150 ns slice costs 2,096 time points and 5,587 Newton iterations at reltol 1e-3 (1.4 times more at
-reltol 1e-4 or with trtol 0.5). The budget of 30 min per run is missed (signoff/pending: run_time);
-the bench's `minutes` is 75.
+| corner | reltol | max step, ps | RMS to next rung, LSB | after a linear kernel, LSB | b, LSB | run, s | time points |
+|---|---|---|---|---|---|---|---|
+| tt | 1e-3 | 500 | 0.202 | 0.053 | 0.036 | 469 | 10,999 |
+| tt | 3e-4 | 250 | 0.099 | 0.018 | 0.025 | 682 | 14,194 |
+| tt | 1e-4 | 125 | | | | 981 | 20,106 |
+| ss_hot | 1e-3 | 500 | 0.263 | 0.088 | 0.084 | 435 | 10,668 |
+| ss_hot | 3e-4 | 250 | 0.089 | 0.019 | 0.023 | 660 | 13,659 |
+| ss_hot | 1e-4 | 125 | | | | 945 | 19,432 |
+
+No rung meets 0.03 LSB RMS, so the check is missed (the pending list, row numerics). The difference sits
+in phases 11 to 14, the samples of the output step after the falling clock edge (0.82 LSB RMS at phase
+11 at tt between the first two rungs): each rung places that step a little earlier or later. A linear
+kernel takes most of it out, so the SDR sees much less: 0.053 LSB at tt and 0.088 LSB at ss_hot at the
+bench's setting, 0.018 and 0.019 LSB at reltol 3e-4. At ss_hot the bench's setting also moves b by
+0.084 LSB. The bench keeps gear, reltol 1e-3 and 500 ps, because the next rung costs 1.45 times the run
+time (682 against 469 s at tt) and a bench process already takes 24-25 min. Its SDR reads low, which is
+the safe side of the sdr row. The whole-bench figures at that setting were SDR 57.40 dB at tt and
+54.83 dB at ss_hot, b 0.016 and 0.088 LSB pp.
+
+Trap in place of gear was tried on the same slice at tt (reltol 1e-3, 500 ps): 11 % fewer time points,
+but against the 1e-4 rung it leaves 0.080 LSB after a linear kernel and moves b by 0.176 LSB, where gear
+leaves 0.054 and 0.061. The bench stays with gear.
+
+## Run time (review R9, D1)
+
+Each wideband process must take at most 25 min at every corner with the extracted array in place. The
+whole CI run should take 30 min, never above 45 min, and at most 180 CPU-minutes. The whole DAC holds
+about 1,020 MOS devices (array, bias and load 50 with one source instance per cell, switches and dummies
+46, latch drivers 19 x 26 = 494, the clock buffer, logic 428). The project's extraction of the array keeps
+the schematic's 38 devices in cs_array and adds 348 capacitors. A run is 2.24 us (224 symbols: reset,
+synchroniser, the 10-symbol preamble, 200 codes and the tail), and decks A and B run side by side.
+
+The records hold 14.8 time points per ns at tt and 14.3 at ss_hot. Every quiet T/20 interval holds 4.4
+of them, and the two intervals that start at the clock edges hold 23.5 and 25.7. ngspice cuts the step
+to a tenth after each breakpoint and restarts at first order, so the T/20 grid alone costs about 4.4
+points per interval, not one: a 1 kohm, 1 pF RC driven by a sine over 100 ns takes 2.1 points per ns
+without the breakpoint source and 8.9 with it. So the grid sets about 60 % of the points and the clock,
+data and logic edges the rest.
+
+Levers, measured on the ladder's slice at tt (reltol 1e-3, 500 ps, one ngspice each, two at a time):
+
+| setting | run, s | time points | result |
+|---|---|---|---|
+| KLU (the bench's) | 476 | 10,999 | kept |
+| Sparse | 525 | 10,999 | outputs within 2 nV of KLU's; KLU is 1.10 times faster |
+| ramps that start on the grid instead of centred on it | 460 | 10,386 | 6 % fewer points, but every edge moves by 50 ps; not taken |
+| trap | 410 | 9,809 | less accurate (Numerics); not taken |
+| reltol 3e-4, 250 ps | 682 | 14,194 | 1.45 times the time (Numerics) |
+| reltol 1e-4, 125 ps | 981 | 20,106 | 2.1 times the time |
+
+The preamble stays at its 10-symbol minimum. Whole runs of the wideband bench (gear, KLU, reltol 1e-3,
+500 ps), with six to ten ngspice processes on the machine's eight cores:
+
+| corner | array | command | A, s | B, s |
+|---|---|---|---|---|
+| tt | schematic | `signoff sim -j 2 --out build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot` | 1,489 | 1,489 |
+| ss_hot | schematic | the same | 1,412 | 1,418 |
+| ss_cold | extracted | `signoff sim -j 1 --out build/numerics/signoff_ss_cold signoff/finstep.toml wideband --corner ss_cold` | 1,484 | 1,478 |
+| tt | extracted | `signoff sim -j 2 --out build/numerics/signoff_extracted signoff/finstep.toml wideband --corner tt,ff_cold` | 1,427 | 1,399 |
+| ff_cold | extracted | the same | 1,383 | 1,412 |
+
+The user time of each command was 94 CPU-minutes for tt and ss_hot, 49 for ss_cold and 94 for tt and
+ff_cold. Every process stays within 25 min, the slowest (tt on the schematic) by 11 s. The wideband
+runs of the four corners alone cost about 190 CPU-minutes, over the 180 of the whole CI run, so the
+budget is still missed (the pending list, row run_time). The bench's `minutes` is 45, the CI run's own
+bound.
 
 ## Crossed corners
 

@@ -148,3 +148,73 @@
 - Fix: not yet. Tightening costs 1.4 times the run time (reltol 1e-4, or trtol 0.5 at reltol 1e-3, on a
   150 ns slice), which the CI run's time does not hold with all four corners; the bench keeps reltol
   1e-3, whose SDR reads low (pessimistic), and the item stays in signoff/pending (numerics).
+
+## Array layout: a solid VDDA plate broke the slot rule (cs_array)
+- What failed: the first drawing had one solid VDDA plate on Metal4 and Metal5 over the whole array;
+  KLayout's DRC reported Slt.c on both layers.
+- Cause: the kit's slot rule forbids metal wider than 30 um without a slit.
+- Fix: the plate became a slit mesh, Metal4 columns 6 um on 8 um and Metal5 rows 6 um on 7 um, with
+  TopMetal1 rows on the Metal5 rows, fed from both edges. A TopVia1 too near a TopMetal1 end (TV1.d)
+  was moved in the same pass.
+
+## Array layout: the first mesh spread the units' V_SG by 175 uV (cs_array)
+- What failed: the hand model of the first mesh (no TopMetal1 rows, one-cut via stacks in each site)
+  gave a 175 uV spread of V_SG over the units when fed at one corner (budget 100 uV), and a common
+  112 uV drop in each unit's own stack.
+- Cause: the Metal4/Metal5 mesh alone is too thin to carry 1 mA across 150 um, and one cut of each via
+  is 9 ohm.
+- Fix: TopMetal1 rows on every Metal5 row and six-cut stacks. The spread is now 6.4 uV fed along both
+  edges (hand model) and 10.1 uV fed at the one label (`make array-rc`).
+
+## Array extraction: ports floating, then a floating substrate node (cs_array)
+- What failed: the project's own extraction first left the ports C14..CB0 unconnected to the drain
+  bars; with that fixed, the whole DAC's static bench at tt read INL 0.18 LSB without mismatch
+  (schematic 5e-5).
+- Cause: the port labels sat on the top cell over a subcell's metal, which Magic's hierarchical
+  extraction does not join; then Magic's substrate node, reached only by capacitors, left the .dc
+  matrix singular, and ngspice's gmin stepping settled the transfer off.
+- Fix: metal painted under each label in the top cell; scripts/extract_array.py ties the substrate node
+  to ground. Static at tt then reads INL 0.0049 LSB without mismatch.
+
+## Array bench: the bias mirror made the row judge the schematic (cs_array)
+- What failed: with bias_mirror listed as a cell of the array's configuration, signoff judged the
+  inl row on the schematic and failed it.
+- Cause: the mirror has no layout, so the bench no longer ran on the drawn array alone.
+- Fix: the bench biases the array with VBP and VBC at the mirror's tt operating point, referred to
+  VDDA. The mirror's mismatch moves every cell alike, a gain that the least-squares line takes out.
+
+## Switch node: 31-32 mV at ss_hot on the schematic array (latch_driver, dac_core)
+- What failed: the common-source node moved 31.0 mV at ss_hot (30 mV budget) in the switch_node bench
+  on the schematic array.
+- Cause: the outputs cross near 0.4 VDDD, above V(CS) - |V_T|, so both switches carry little current
+  for tens of ps, and the node carried only 5 fF of estimated wire.
+- Fix: none to the driver. Four attempts are in the error budget (switch node); each moved the miss to
+  another corner or row. On the extracted array the drain bars add capacitance and ss_hot reads
+  26.9 mV.
+
+## Latch driver bench: the both-off figure read a negative current (latch_driver)
+- What failed: the least sum of the two switches' drain currents read -56 uA at tt.
+- Cause: the gates' displacement current through C_gd into the held drains is larger than the cell's
+  62.75 uA.
+- Fix: the bench compares the more-on switch's gate drive with the drive at which one switch carries a
+  tenth of the cell's current, both taken from the same run.
+
+## Glitch bench: the step into a pick leaked into its reference period (finstep.glitch)
+- What failed: in the synthetic test, a pick entered by a large step (0 -> 127) read 0.06 pV s of
+  glitch that was not there (7 % of the planted area).
+- Cause: the period a -> a still held the settling tail of the step into a.
+- Fix: a group entered by a step of more than one code starts with one more symbol at a.
+
+## Switch-node deck: every run failed its operating-point check (benches/switch_node.sp)
+- What failed: every run stopped as if its operating point had failed.
+- Cause: the check read v(vddd), which the deck's .save left out.
+- Fix: the check reads a saved node, v(outp).
+
+## Glitch: 1.07 to 1.26 pV s at tt, ss_cold and ss_hot (dac_core; open)
+- What failed: the glitch row (1 pV s) at tt, ss_cold and ss_hot, always at the pick 15 -> 16.
+- Cause: the transition itself. One part changes sign with the direction, as if the unary cell
+  steered 10-15 ps before the binary cells it replaces; the other keeps its sign and grows with the
+  common-source capacitance and the load resistance.
+- Fix: not found yet. A 30 fF MIM on each common-source node raised tt to 1.21 pV s; a 0.18 um switch
+  lowered the second part and raised the first. Listed in signoff/pending.
+
