@@ -1,24 +1,4 @@
-# cs_array: the drawn current-source array of Finstep (design review D1, D5).
-# Magic Tcl, run in batch by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cs_array.tcl
-# Writes build/layout/cs_array.mag (with its subcells) and build/layout/cs_array.gds.
-#
-# What it draws (um; site = one unit source):
-#   - 255 unit sources, one sg13_lv_pmos per unit (w 8u as 2 fingers of 4u, l 2u), drawn by the kit's
-#     generator (ihp-sg13g2-fet.tcl, sg13g2::sg13_lv_pmos_draw) into one subcell `csa_unit`, which also
-#     holds the site's n-well tie (LU.a), its VDDA rail and via stack, its VBP row line and its drain bar;
-#   - a 16 x 16 grid of sites (255 units and one dummy site) inside a ring of dummy sites one site
-#     wide (`csa_dummy`: the same device with gate, source and drain on VDDA);
-#   - drains: from each unit's drain bar (Metal2) a Via2 onto its cell's vertical track (Metal3) in
-#     its column, up to one horizontal bus (Metal2) per cell above the array;
-#   - the 19 cascodes in one row above the buses (w = 4u per unit, l 0.3u, 2 or 4 fingers), each on a
-#     column boundary, its source dropped (Metal3) to its cell's bus, its gate on the VBC line (Metal3),
-#     its drain bar (Metal2) the cell's port;
-#   - VDDA: a plate of upper metals, slit as the kit's Slt.c wants: Metal4 columns over the site columns
-#     (a Via3 from each site's VDDA strap), Metal5 and TopMetal1 rows across the whole width (fed from
-#     both sides), Via4 and TopVia1 at the crossings;
-#   - VBP: one Metal2 line along each row, joined by Metal3 spines at both ends and a Metal2 line below.
-# The map below is the placement table; it is checked before anything is drawn.
+# cs_array, drawn: 255 unit sources and 19 cascodes in a common-centroid grid (make layout)
 
 set outdir [expr {[info exists env(CSA_OUT)] ? $env(CSA_OUT) : "build/layout"}]
 file mkdir $outdir

@@ -2,8 +2,11 @@
 
 The budget comes before the sizes: each size in the schematics cites its section here. Hand analysis
 uses the kit's numbers; where a number was simulated, the run is named. The runs are
-`signoff sim signoff/finstep.toml BENCH --corner CORNER` on the schematic (xschem netlists with the
-estimated wire loads of dac_array), and the kit-figure bench is `kit_numbers`.
+`signoff sim signoff/finstep.toml BENCH --corner CORNER`, with the project's extraction of the drawn
+array in place and the other cells as xschem netlists with the estimated wire loads of dac_array, unless
+a section names the schematic array. The kit-figure bench is `kit_numbers` (its table below is from
+`signoff sim signoff/finstep.toml kit_numbers --corner tt,ss_cold,ss_hot,ff_cold` with the 0.8u, 0.18u
+switch).
 
 Conventions: I_u = 1 mA / 255 = 3.922 uA; 1 LSB = 1.96 mV differential; corners as in the
 specification's section 2.1 (tt, ss_cold, ss_hot, ff_cold).
@@ -13,11 +16,11 @@ specification's section 2.1 (tt, ss_cold, ss_hot, ff_cold).
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | V_SG of a unit source (w 8u, l 2u) at I_u, mV | 489 | 553 | 505 | 456 |
-| V_SG of a unary switch (w 16u, l 0.13u, bulk on source) at 16 I_u, mV | 511 | 618 | 534 | 484 |
-| gate capacitance of a unary switch, on / off, fF | 19.7 / 14.7 | 17.9 / 13.6 | 18.5 / 14.1 | 21.0 / 15.5 |
+| V_SG of a unary switch (w 12.8u, l 0.18u, bulk on source) at 16 I_u, mV | 544 | 623 | 559 | 517 |
+| gate capacitance of a unary switch, on / off, fF | 21.4 / 15.1 | 19.8 / 13.4 | 20.3 / 14.3 | 22.9 / 16.5 |
 | gate capacitance of one unit source, fF | 128 | 114 | 119 | 139 |
 | load resistor (rppd w 4u, l 3.59u), ohm | 250.1 | 272.0 | 276.1 | 225.9 |
-| capacitance on each output besides the 2 pF, fF | 205 | 205 | 206 | 205 |
+| capacitance on each output besides the 2 pF, fF | 177 | 177 | 179 | 176 |
 
 Mismatch (kit file of lv MOS mismatch): PMOS A_VT 2.2 mV um, A_beta 0.33 % um, dW 4 nm and dL 2 nm
 per device. Square-law fit of V_SG against W/L at tt (four sizes at I_u, L = 2 to 3 um):
@@ -57,7 +60,8 @@ VDDA - 0.62 = 0.46 V carries the source (V_DSAT about 0.15 V + 50 mV) and the ca
 0.10 V + 50 mV), with 0.11 V to spare on paper; the knee is soft at the 0.1 LSB (0.04 %) criterion, so
 the margin is simulated:
 
-- switch w 16u with its bulk on the common source: 90 mV lower than w 4u with bulk on VDDA;
+- switch w 12.8u, l 0.18u with its bulk on the common source (16u at l 0.13u in the first cut, 90 mV
+  lower than w 4u with bulk on VDDA);
 - cascode w 4u per unit (64u per unary cell), l 0.3u: V_DSAT about 0.1 V;
 - bias_mirror's R1 = 7.8 kohm sets V_SD of the sources through IREF x R1 = 0.25 V.
 
@@ -232,10 +236,10 @@ supply bounce on VDDA shared by logic-free cells. Measured by the wideband bench
 
 ## Bandwidth (review R11)
 
-Everything on each output but the 2 pF <= 0.27 pF: 255 um of switch drain on each output, the load
-resistor's own capacitance and 60 fF of estimated bus wire. Measured (bench kit_numbers): 205 fF at
-every corner. Pole: 1/(2 pi x 276 ohm x 2.205 pF) = 262 MHz at ss_hot (target 250, limit 150),
-289 MHz at tt.
+Everything on each output but the 2 pF <= 0.27 pF: 204 um of switch drain on each output, the load
+resistor's own capacitance and 60 fF of estimated bus wire. Measured (bench kit_numbers): 176 to 179 fF
+over the four corners. Pole: 1/(2 pi x 276 ohm x 2.179 pF) = 265 MHz at ss_hot (target 250, limit
+150), 292 MHz at tt.
 
 ## Power
 
