@@ -20,6 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
+from finstep.static import linearity
+
 UNARY = [f"c{t}" for t in range(15)]              # cs_array C0..C14: unary cells 0..14
 BINARY = [f"cb{b}" for b in range(4)]             # cs_array CB0..CB3: bits 0..3
 NAMES = UNARY + BINARY
@@ -74,12 +76,11 @@ def transfer(currents):
 
 
 def figures(code, y):
-    gain, offset = np.polyfit(code, y, 1)
-    if not gain > 0:
-        raise ArrayError(f"the least-squares line does not rise (gain {gain:.3e} A per code): no LSB")
-    inl = (y - (gain * code + offset)) / gain
-    dnl = np.diff(y) / gain - 1
-    return {"inl_abs_lsb": float(np.max(np.abs(inl))), "dnl_abs_lsb": float(np.max(np.abs(dnl)))}
+    try:
+        _, _, inl, dnl = linearity(code, y, unit="A")
+    except ValueError as error:
+        raise ArrayError(str(error)) from None
+    return {"inl_abs_lsb": inl, "dnl_abs_lsb": dnl}
 
 
 def main(argv=None):

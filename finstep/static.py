@@ -74,16 +74,22 @@ def read(path):
     return code[order].astype(int), data[order, 1]
 
 
-def figures(code, y):
-    """{name: value} of the transfer; TransferError if the line does not rise."""
+def linearity(code, y, unit="V"):
+    """Least-squares gain and offset, and the largest |INL| and |DNL| in LSB of that gain."""
     gain, offset = np.polyfit(code, y, 1)
     if not gain > 0:
-        raise ValueError(f"the least-squares line falls or is flat (gain {gain:.3e} V per code): no LSB")
+        raise ValueError(f"the least-squares line falls or is flat (gain {gain:.3e} {unit} per code): no LSB")
     inl = (y - (gain * code + offset)) / gain
     dnl = np.diff(y) / gain - 1
+    return gain, offset, float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
+
+
+def figures(code, y):
+    """{name: value} of the transfer; ValueError if the line does not rise."""
+    gain, offset, inl, dnl = linearity(code, y)
     return {
-        "inl_abs_lsb": float(np.max(np.abs(inl))),
-        "dnl_abs_lsb": float(np.max(np.abs(dnl))),
+        "inl_abs_lsb": inl,
+        "dnl_abs_lsb": dnl,
         "gain_err_pct": float((gain * 255 - FULL_SCALE_V) / FULL_SCALE_V * 100),
         "offset_lsb": float((gain * 127.5 + offset) / LSB_V),
     }
