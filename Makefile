@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch scripts/xschem_netlist.py
 	python3 scripts/xschem_netlist.py $< build/xschem
 
 logic-tb:
-	bash scripts/logic_tb.sh
+	bash scripts/logic_tb.sh | tee /dev/stderr | grep -qx 'failures = 0'
 
 logic-netlist: build/netlist/finstep_logic.spice
 	python3 scripts/check_cells.py

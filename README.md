@@ -19,33 +19,47 @@ wideband random code sequence; matching carries it, as there is no calibration.
 ```
 
 Levels: `finstep` (spice/finstep.spice) holds the logic and `dac_core` (spice/dac_core.spice: clock
-buffer, latch drivers, `dac_array`); `dac_array` (spice/dac_array.spice) is bias, sources, switches and
+buffer, latch drivers, `dac_array`). `dac_array` (spice/dac_array.spice) is bias, sources, switches and
 loads with no clocked part, so DC benches drive its gates from ideal sources. Leaf cells are xschem
-schematics in xschem/ (latch_driver, sw_pair, cs_array, bias_mirror, rload); the logic is SystemVerilog in
-rtl/, synthesised by Yosys to sg13g2_stdcell and written as a SPICE subcircuit by scripts/logic_netlist.py.
+schematics in xschem/ (latch_driver, sw_pair, cs_array, bias_mirror, rload). The logic is SystemVerilog
+in rtl/, synthesised by Yosys to sg13g2_stdcell and written as a SPICE subcircuit by
+scripts/logic_netlist.py. The current-source array cs_array is also drawn: layout/cs_array.tcl is Magic
+Tcl that places the 255 unit sources and 19 cascodes in a 16 x 16 common-centroid grid inside a ring of
+dummies, with an n-well tie in every site and a slit VDDA mesh fed from both sides (doc/cs_array.png).
+The whole DAC is simulated with the project's own C-only extraction of that drawing in place of the
+array's schematic; the other cells stay schematic with their estimated wire loads.
+
 The characterisation is the Python package finstep/ (numpy, scipy): stimulus, waveform reader, polyphase
-fit, static INL/DNL, the wideband command bench. The error budget is doc/error-budget.md; the design
-review's findings and what covers each are in doc/review.md; design failures met are in doc/failures.md.
+fit, static INL and DNL, the wideband command bench, the glitch, switch-node and array posts, and the
+numerics ladder. The error budget is doc/error-budget.md, the design review's findings and what covers
+each are in doc/design_review.rst, and the design failures met are in doc/failures.md.
+
+![cs_array layout](doc/cs_array.png)
 
 ## Set-up and the two commands
 
-Needs: the tools of this machine's kind (ngspice 45, xschem, Yosys, Icarus Verilog, python3 with pip,
-make), the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the project's sign-off command, a tool the
-project needs and does not contain. Python packages (numpy, scipy, pytest) are installed by the commands.
+Needs: the tools of this machine's kind (ngspice 45, xschem, Magic, Netgen, KLayout, Yosys, Icarus
+Verilog, python3 with pip, make), the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the project's
+sign-off command, a tool the project needs and does not contain. Python packages (numpy, scipy, pytest)
+are installed by the commands.
 
     make wideband    # the main job: the wideband characterisation of the whole DAC at tt
-    make test        # the tests: pytest, then `signoff run signoff/finstep.toml`, then signoff/pending
+    make test        # the tests: pytest, then `signoff run` on each configuration, then signoff/pending
 
-`make wideband` builds the netlists and runs `signoff sim signoff/finstep.toml wideband --corner tt`:
-two concurrent transistor transients of sequences A and B (2.24 us each), fitted; it prints the figures.
-`make test` is what CI runs (`.ci/run`). Only a last line of **SIGNOFF PASS** from `signoff run` is
-signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which
-`make test` prints after the run.
+`make wideband` builds the netlists, the layout and its extraction, and runs `signoff sim
+signoff/finstep.toml wideband --corner tt`: two concurrent transistor transients of sequences A and B
+(2.24 us each), fitted, and prints the figures. `make test` is what CI runs (`.ci/run`). It runs
+`signoff run` on signoff/cs_array.toml (the drawn array alone: DRC, LVS, its array bench and its planted
+fault) and on signoff/finstep.toml (the whole DAC). Only a last line of **SIGNOFF PASS** from `signoff
+run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending,
+which `make test` prints after the runs.
 
-Other targets: `make netlists`, `make logic-netlist`, `make logic-tb`, `make latch-bench`,
-`make stimulus`, `make core-check`. One bench at one corner while designing:
-`signoff sim signoff/finstep.toml BENCH --corner tt` (benches: static, headroom, rout, kit_numbers,
-wideband, gates, logic).
+Other targets: `make netlists`, `make logic-netlist`, `make logic-tb`, `make layout`, `make extract`,
+`make latch-bench`, `make core-check`, `make stimulus`. Longer runs outside CI, whose results are in the
+error budget: `make numerics` (the simulator-settings ladder), `make crossings` (each block's shortest
+bench at seven crossed corners) and `make array-rc` (the supply drop across the array by an R-and-C
+extraction). One bench at one corner while designing: `signoff sim signoff/finstep.toml BENCH --corner
+tt`.
 
 ## Results
 
@@ -100,10 +114,13 @@ node moves 32 mV at ss_hot against 30 mV.
 
 - xschem/: the leaf cells, with the reason for each size beside its device
 - spice/: dac_array, dac_core and finstep, the SPICE levels above the leaf cells
-- rtl/: the logic and its testbench; scripts/: synthesis, the netlist writers, the results table
-- benches/: static, headroom, rout, kit_numbers, gates and latch_driver decks (wideband and logic are
-  command benches: finstep/wideband.py, scripts/logic_tb.sh)
+- layout/: the drawn array in Magic Tcl; scripts/: synthesis, netlist writers, the array's extraction,
+  drop and picture scripts, the kit-cell check, the results table
+- rtl/: the logic and its testbench
+- benches/: the ngspice decks (static, headroom, rout, kit_numbers, gates, latch_driver, switch_node,
+  glitch, array) and the crossed-corner configuration; wideband and logic are command benches
+  (finstep/wideband.py, scripts/logic_tb.sh)
 - finstep/: the characterisation package; stimulus/: the committed wideband stimulus (from finstep.codes)
-- tests/: pytest cases; tests/cases/: the calibration DAC; tests/faults/: planted faults of the sign-off run
-- signoff/: the configuration, the locked limits (a copy of the lock) and the pending list
-- doc/: error budget, review table, design failures
+- tests/: pytest cases; tests/cases/: the calibration DAC; tests/faults/: planted faults of the sign-off runs
+- signoff/: the two configurations, the locked limits (a copy of the lock) and the pending list
+- doc/: error budget, review table, design failures, the layout picture

@@ -346,7 +346,7 @@ bound.
 
 Outside CI, `make crossings` runs each block's shortest bench once at seven corners that the
 specification's four do not reach, through benches/crossings/crossings.toml (`signoff run --only spec`,
-two ngspice at once, about 32 min; the array extracted as in the whole-DAC runs). Its rows copy the
+two ngspice at once, about 40 min; the array extracted as in the whole-DAC runs). Its rows copy the
 project's limits. The lowered crossing rests on the latch driver's NMOS beating its PMOS, so the
 process skews matter most there.
 
@@ -360,25 +360,25 @@ process skews matter most there.
 
 | row (limit) | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| headroom, mV (>= 50) | 90 | 121 | 72 | 96 | 119 | 64 | 213 |
-| rout, Mohm (>= 0.7) | 5.38 | 3.66 | 5.73 | 5.03 | 2.84 | 5.87 | 2.87 |
-| switch node, mV (<= 30) | 20.6 | 25.3 | 19.4 | 22.7 | 21.3 | 23.2 | **32.7** |
-| skew, ps (<= 20) | 5.8 | 6.3 | 5.6 | 6.3 | 5.5 | 6.3 | 4.4 |
-| glitch, pV s (<= 1) | **1.04** | **1.17** | 0.97 | **1.09** | **1.001** | 0.86 | **1.59** |
+| headroom, mV (>= 50) | 83 | 106 | 69 | 84 | 106 | 62 | 198 |
+| rout, Mohm (>= 0.7) | 6.62 | 4.42 | 7.23 | 5.86 | 3.63 | 7.50 | 3.62 |
+| switch node, mV (<= 30) | 23.7 | 27.5 | 23.6 | 26.1 | 24.2 | 26.7 | **41.1** |
+| skew, ps (<= 20) | 2.4 | 2.7 | 2.7 | 3.0 | 2.1 | 3.4 | 1.6 |
+| glitch, pV s (<= 1) | 0.71 | 0.78 | 0.65 | 0.71 | 0.67 | 0.57 | **1.14** |
 | latch logic errors (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | gates mismatches (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| latch crossing / VDDD | 0.38 | 0.37 | 0.43 | 0.38 | 0.36 | 0.42 | 0.38 |
-| latch CLK to crossing, ps | 151 | 146 | 167 | 161 | 124 | 192 | 93 |
 | both switches off together | yes | yes | yes | yes | yes | yes | yes |
 | array INL without mismatch, LSB | 0.005 | 0.006 | 0.005 | 0.005 | 0.007 | 0.005 | 0.007 |
 
-The latch driver works at every crossed corner, and sf does not raise its crossing: it reads
-0.37-0.38 VDDD there, against 0.41 at tt. Two rows miss. The switch node misses at ff_wcs_hot, by the
-fall: there the on-switch's V_SG is the lowest and the swing the largest (276 mV), so with its output
-high the switch has only about 130 mV across it, and the node, at rest 406 mV, dips to 374 mV while
-the new switch's drain is still low. About 20 mV of that is the node's own dependence on the output
-voltage, not the driver. A narrower switch would lift the node, but the lift comes out of the
-cascode's headroom, whose margin at ss_cold is 61 mV against 50, so it is listed, not mended. The
-glitch row misses at five crossed corners as at three of the four main ones; it tracks the load
-resistance (0.86 pV s with bcs rppd, 1.59 with wcs at ff and 105 C).
+These figures are from `make crossings` with the 0.8u, 0.18u switch (39.7 min wall and 60 CPU-minutes,
+beside the whole-DAC sign-off run). The first pass, with the former 16u, 0.13u switch, read the glitch
+over 1 pV s at sf_cold (1.04), sf_hot (1.17), fs_hot (1.09), ff_hot_low (1.001) and ff_wcs_hot (1.59),
+and the switch node at 32.7 mV at ff_wcs_hot. The new switch clears the glitch at six crossed corners.
+
+The latch driver works at every crossed corner, and sf does not raise its crossing. Two rows miss, both
+at ff_wcs_hot, where the on-switch's V_SG is the lowest and the swing the largest (276 mV). With its
+output high the switch has only about 130 mV across it, so the common-source node follows its output,
+and the node falls 41.1 mV while the new switch's drain is still low. A narrower switch would lift the
+node, but the lift comes out of the cascode's headroom, whose margin at ss_cold is now 58 mV against
+50, so both misses are listed, not mended. The glitch there (1.14 pV s) tracks the wcs load resistance.
 No crossing was mended, so there is no configuration of mended crossings in CI.
