@@ -54,6 +54,7 @@ wideband: deps netlists logic-netlist extract
 test: deps netlists logic-netlist extract
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	python3 scripts/check_extracted.py build/signoff/finstep/spec || status=1; \
 	echo "== signoff/pending: what is not met yet, and why"; cat signoff/pending; exit $$status
 
 clean:
