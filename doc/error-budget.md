@@ -65,8 +65,10 @@ the margin is simulated:
 - cascode w 4u per unit (64u per unary cell), l 0.3u: V_DSAT about 0.1 V;
 - bias_mirror's R1 = 7.8 kohm sets V_SD of the sources through IREF x R1 = 0.25 V.
 
-Measured (bench headroom, node voltages only, margin before full scale moves 0.1 LSB; VDDA falling /
-outputs rising): tt 144 / >300 mV, ss_cold 61 / 326 mV, ss_hot 84 / 303 mV, ff_cold 162 / 271 mV.
+Measured (bench headroom in the clean-clone sign-off run, extracted array, 0.8u and 0.18u switch;
+node voltages only, the smaller of the VDDA fall and the output rise before full scale moves 0.1 LSB):
+tt 126 mV, ss_cold 58 mV, ss_hot 71 mV, ff_cold 144 mV. The first cut's 16u, 0.13u switch left
+61 mV at ss_cold.
 Own row: >= 50 mV at every corner.
 
 ## Switch node
@@ -84,12 +86,15 @@ start from a defined state (.ic). It prints the worst unary node's excursion (ri
 value 0.3 ns before each falling clock edge, over the following period) and the skew of the 19 gate
 crossings. Run by `signoff sim signoff/finstep.toml switch_node --corner C`, array extracted:
 
-| corner | excursion, mV | rise | fall | skew, ps | CLK to crossing, ps | crossing / VDDD |
-|---|---|---|---|---|---|---|
-| tt | 18.6 | 18.6 | 11.7 | 5.3 | 250 | 0.42 |
-| ss_cold | 21.8 | 21.8 | 19.0 | 6.3 | 383 | 0.43 |
-| ss_hot | 26.9 | 26.9 | 14.7 | 7.0 | 380 | 0.41 |
-| ff_cold | 22.8 | 15.1 | 22.8 | 4.1 | 173 | 0.40 |
+| corner | excursion, mV | rise | fall | skew, ps |
+|---|---|---|---|---|
+| tt | 22.2 | 22.2 | 11.3 | 2.0 |
+| ss_cold | 25.6 | 25.6 | 16.2 | 3.5 |
+| ss_hot | 29.1 | 29.1 | 13.4 | 3.8 |
+| ff_cold | 26.2 | 18.0 | 26.2 | 1.1 |
+
+These are with the 0.8u, 0.18u switch that the glitch row asked for (Glitch). With the former 16u,
+0.13u switch the drawn array read 18.6, 21.8, 26.9 and 22.8 mV.
 
 On the schematic array (5 fF of estimated wire on each node) ss_hot read 31.0 mV, limited by the rise,
 and ff_cold 27.5 mV, limited by the fall, so moving the crossing helps one corner and hurts the other.
@@ -109,10 +114,13 @@ falls below the drive at which one such switch carries a tenth of the cell's cur
 
 | corner | crossing / VDDD | CLK to crossing, ps (rise / fall) | least drive, mV | off level, mV | both_off |
 |---|---|---|---|---|---|
-| tt | 0.41 | 130 / 130 | 59 | 389 | 1 |
-| ss_cold | 0.42 | 192 / 190 | 183 | 510 | 1 |
-| ss_hot | 0.39 | 189 / 188 | 124 | 394 | 1 |
-| ff_cold | 0.43 | 92 / 93 | -75 | 377 | 1 |
+| tt | 0.41 | 124 / 124 | 90 | 399 | 1 |
+| ss_cold | 0.42 | 183 / 181 | 207 | 495 | 1 |
+| ss_hot | 0.39 | 179 / 179 | 153 | 392 | 1 |
+| ff_cold | 0.43 | 88 / 89 | -35 | 391 | 1 |
+
+(`signoff sim signoff/finstep.toml latch_driver --corner tt,ss_cold,ss_hot,ff_cold`, the 0.8u, 0.18u
+switch in both the pair and the off-level device.)
 
 So both switches are off together for a moment at every corner: the lowered crossing bounds the
 excursion, it does not keep one switch on. A crossing low enough for that (the interlock above) lets
@@ -337,10 +345,20 @@ The preamble stays at its 10-symbol minimum. Whole runs of the wideband bench (g
 | ff_cold | extracted | the same | 1,383 | 1,412 |
 
 The user time of each command was 94 CPU-minutes for tt and ss_hot, 49 for ss_cold and 94 for tt and
-ff_cold. Every process stays within 25 min, the slowest (tt on the schematic) by 11 s. The wideband
-runs of the four corners alone cost about 190 CPU-minutes, over the 180 of the whole CI run, so the
-budget is still missed (the pending list, row run_time). The bench's `minutes` is 45, the CI run's own
-bound.
+ff_cold. In the whole CI run the processes take longer, because the other benches run beside them. The
+clean-clone `.ci/run` of commit c51f9a5 (8 cores, CI=true, empty HOME, the 0.8u switch and the array
+extracted) took 36 min wall and 233 CPU-minutes, and its wideband processes, from each corner's
+command.log (run_s_a, run_s_b), took:
+
+| corner | A, s | B, s |
+|---|---|---|
+| tt | 1,644 | 1,577 |
+| ss_cold | 1,665 | 1,636 |
+| ss_hot | 1,560 | 1,502 |
+| ff_cold | 1,589 | 1,593 |
+
+So both the 25 min per process and the 180 CPU-minutes are missed (the pending list, row run_time).
+The wall time stays within the 45 min bound but over the 30 min aim. The bench's `minutes` is 45.
 
 ## Crossed corners
 
