@@ -1,6 +1,6 @@
 """Stimulus of the wideband bench: the applied code stream and its PWL sources.
 
-Timing and framing (the plan, sections Signal path and Characterisation; design review R2, R3, R7):
+Timing and framing (design review R2, R3, R7):
 - T = 10 ns. CLK starts HIGH at t = 0, falls at T/2 and rises at T; rising edges at kT (k >= 1).
 - Symbol j is captured at its rising edge jT. Its code is on D7..D0 from jT - T/2 to jT + T/2
   (edges, 50 % points, at the falling CLK edges); D holds 0x80 during reset.

@@ -10,7 +10,7 @@ C {iopin.sym} -300 -520 0 0 {name=p3 lab=CLK}
 C {iopin.sym} -300 -480 0 0 {name=p4 lab=D}
 C {iopin.sym} -300 -440 0 0 {name=p5 lab=GP}
 C {iopin.sym} -300 -400 0 0 {name=p6 lab=GN}
-T {latch_driver: master-slave latch and switch driver of one Finstep cell (the plan, sections Signal path and Blocks and ports).} -300 -900 0 0 0.25 0.25 {}
+T {latch_driver: master-slave latch and switch driver of one Finstep cell.} -300 -900 0 0 0.25 0.25 {}
 T {Captures D at the falling edge of CLK: the master (M1-M8) is transparent while CLK is high, the slave (M11-M22) while CLK is low.} -300 -870 0 0 0.25 0.25 {}
 T {Outputs GP = not D, GN = D, full swing 0..VDDD, each into the gate of one PMOS switch (ON when low).} -300 -840 0 0 0.25 0.25 {}
 T {Lowered crossing: at the falling edge the slave pull-ups (clocked by CLK) act before the pull-downs (clocked by CLKB, one inverter later),} -300 -810 0 0 0.25 0.25 {}

@@ -41,7 +41,7 @@ Expected: DNL at the major carry sigma = 0.70 % x sqrt(31) = 0.039 LSB; INL sigm
 0.70 % x sqrt(255)/2 = 0.056 LSB. Worst of 30 seeds about 3 sigma: INL 0.17, DNL 0.12 LSB.
 Measured (bench static, tt, 30 seeds, schematic with one source instance per cell at m = weight,
 which draws sigma/sqrt(m) once per cell): INL 0.112 LSB worst, DNL 0.116 LSB worst (limits 0.8 and 0.5).
-The drawn array (second issue) gives one instance per unit and the true dW/dL statistics.
+The drawn array gives one instance per unit and the true dW/dL statistics: the array bench reads INL 0.095 LSB worst of 30 seeds on signoff's per-finger extraction (cs_array.toml).
 
 ## Output impedance (review R10)
 
@@ -259,7 +259,7 @@ latch drivers and clock 0.6 mW, logic 0.6 mW. Measured by the wideband bench ove
 Mid-code output noise to fs/2 <= 0.1 LSB RMS (model input, stated as an estimate): thermal noise of the
 255 unit sources, 4kT gamma g_m per unit with g_m = 12.6 /V x 3.92 uA = 49 uS, into 250 ohm per side,
 with the load resistors' own 4kT/R, over 50 MHz: about 6 uV RMS per side, 0.005 LSB; flicker noise of
-the sources is below that above 1 MHz. The model's .noise run (third issue) replaces this estimate.
+the sources is below that above 1 MHz. The model's .noise run will replace this estimate.
 
 ## SDR split (review R7)
 

@@ -70,7 +70,7 @@
 ## Latch driver: cross-coupled output latch moved the switch node 45-50 mV (latch_driver)
 - What failed: a first latch driver whose slave was a cross-coupled pair written by NMOS pull-downs,
   its two nodes driving the switch gates directly, moved the common-source node of the bench's switch
-  pair by 45-50 mV at tt (the plan, Budgets: switch node, 30 mV).
+  pair by 45-50 mV at tt (error budget, switch node: 30 mV).
 - Cause: the rising gate starts only after the falling one has crossed the latch's threshold
   (regeneration), so both switches are fully on for about a fall time; the written side also fights
   the latch PMOS, which stretched the fall to 85-160 ps.
@@ -83,11 +83,11 @@
 - Cause: the master's feedback inverter (0.15u/0.13u) fought its clocked inverter (1u PMOS in series)
   and the pull-up lost at ss_cold.
 - Fix: feedback 0.15u/0.5u and clocked inverter 1.5u/0.7u: captured with 0.3-0.4 ns setup at ss_cold
-  (the plan gives about 5 ns).
+  (the timing gives about 5 ns).
 
 ## Latch driver: crossing set on the 8u bench pair too low for dac_array's 16u pairs (latch_driver)
 - What failed: in the dac_core transient at tt (all bits toggling every period), the common-source node
-  of a unary cell dipped 40-44 mV with the driver sized on the bench pair of the plan (8u, ng=2, bulk
+  of a unary cell dipped 40-44 mV with the driver sized on an 8u bench pair (ng=2, bulk
   on VDDA), where it moved 24 mV.
 - Cause: dac_array's switches are 16u with their bulk on the common source: twice the gate charge per
   edge on a different node. With the crossing at 0.29 VDDD both switches conducted together long enough
