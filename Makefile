@@ -9,6 +9,8 @@
 # make test          pytest, then the sign-off run (the README's test command)
 # make wideband      the main job: the wideband characterisation at tt
 # make crossings     the crossed corners (sf, fs, ff at 1.08 V, passives against transistors), outside CI
+# make flow          the logic through the stock OpenROAD flow: slack at the slow and fast corners, DRC
+# make model         the behavioural model bench at ss_cold and ss_hot
 
 CELLS := latch_driver sw_pair cs_array bias_mirror rload
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -96,3 +98,14 @@ array-rc: build/layout/cs_array.gds netlists
 .PHONY: crossings
 crossings: netlists logic-netlist build/extract/cs_array.spice
 	signoff run -j 2 --only spec --out build/crossings benches/crossings/crossings.toml
+
+# The logic through the stock OpenROAD flow (flow/): slack at the slow and fast corners, route and KLayout DRC
+.PHONY: flow
+flow:
+	python3 scripts/flow.py
+
+# The behavioural model at the slow corners: its own .op, .noise and dac_core transients (three ngspice a corner)
+.PHONY: model
+model: deps netlists extract
+	signoff sim --out build/model/ss_cold signoff/finstep.toml model --corner ss_cold
+	signoff sim --out build/model/ss_hot signoff/finstep.toml model --corner ss_hot

@@ -1,14 +1,8 @@
-* array: cs_array alone (cs_array.toml's row inl, 30 fixed mismatch seeds at tt).
-* Bias: ideal VBP and VBC, referred to VDDA = {vdd} at the V_SG that bias_mirror makes from the bench's
-* IREF of 8 units (31.37 uA) at tt (its .op: VDDA - VBP = 488.71 mV, VDDA - VBC = 732.07 mV; the row is
-* at tt only). Why ideal: the mirror's own mismatch would move every cell alike, a gain that the
-* least-squares line takes out, so it adds nothing to the INL; and listed as a cell here, the mirror
-* (not drawn) makes kind analog judge the row on its schematic rather than on the drawn array.
-* Each cell's drain (C14..C0, CB3..CB0) is held by a voltage source at the output's mid-scale voltage,
-* 0.5 mA into 250 ohm = 125 mV. .op; the 19 currents go to array.dat, and finstep.array builds the
-* 256-code transfer (thermometer upper nibble, binary lower nibble) and prints inl_abs_lsb and
-* dnl_abs_lsb against the least-squares line.
+* array: cs_array alone, every cell's drain held at the output's mid-scale voltage
 .param vmid = 0.125
+* ideal bias at what bias_mirror makes from 31.37 uA at tt (its .op), the row's only corner
+* The mirror's own mismatch would move every cell alike, a gain that the least-squares line takes out,
+* and a mirror listed as a cell would make kind analog judge the row on its schematic.
 .param vsg_p = 0.48871
 .param vsg_c = 0.73207
 Vdda VDDA 0 {vdd}

@@ -1,48 +1,20 @@
 Finstep gates bench: the synthesised finstep_logic netlist alone, through reset and all 256 codes
-* What it runs: the SPICE netlist of the logic (kit standard cells, transistor level) at
-* 100 MS/s, as the plan's section Benches (row gates) and the design review (R6) ask:
-*   - RST_N low from t = 0 (a defined start for every flop), released at 25 ns, a falling
-*     CLK edge; the register must hold 0x80 through the rising edges at 30 and 40 ns
-*     (two-flop synchroniser) and capture D first at 50 ns;
-*   - D counts up one code a cycle, moving at jT - T/2 (mid-period); the register
-*     captures at jT: the edges at 50 ns .. 2600 ns capture the codes 5 .. 255, 0 .. 4,
-*     every code once;
-*   - RST_N falls again at 2612 ns, mid-cycle: the outputs must show 0x80 with no edge.
-* T14..T0 and B3..B0 are compared with the thermometer of q[7:4] and with q[3:0] at two
-* instants of every cycle: jT + 4.5 ns (settled, 0.5 ns before the latch drivers capture
-* at jT + T/2) and jT + 9.5 ns (D has moved: the outputs must not follow it). A bit is
-* wrong unless it is within 10 % of its rail. Prints mismatches (bit-instants wrong),
-* power_mw (mean power from VDDD over the 256 code cycles, 47.5 ns .. 2607.5 ns, outputs
-* loaded as below) and energy_pj (the same per clock). The run fails (exit 1, no figure
-* printed) when the operating point fails (the transient operating point is switched
-* off), when the transient stops before its end, or when a figure was not computed.
-*
-* Supplies: VDDD from {vddd}, defined by the sign-off header. Kit models and cells
-* come from the header too; to run by hand, put these lines before the deck:
-*   .lib cornerMOSlv.lib mos_tt
-*   .include sg13g2_stdcell.spice
-*   .param vddd=1.2
-*   .temp 27
-* with the kit's .spiceinit beside it (set num_threads=1) and PDK=ihp-sg13g2.
 
 .include ../build/netlist/finstep_logic.spice
 
-* --- integration: the trapezoidal rule at reltol 1e-3, stated here so that options
-* meant for other benches do not apply. Measured on this deck: reltol 1e-2 ran 13 %
-* faster but stopped with 'timestep too small' at 155 ns at ss, 1.08 V, 105 C; Gear at
-* reltol 1e-2 ran through but read the mean supply power 30 % low (its currents do not
-* integrate by the trapezoid rule that the average uses).
+* --- integration
+* We state the method here so that options meant for other benches do not apply. At reltol 1e-2
+* the transient stopped at 155 ns at ss_hot, and Gear at 1e-2 read the supply power 30 % low.
 .option method=trap reltol=1e-3
 
 * --- supply
 VDDD dvdd 0 {vddd}
 
-* --- the logic; ports in the plan's order
+* --- the logic
 XDUT dvdd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 finstep_logic
 
-* --- loads: each output drives one latch driver; 10 fF is an estimate of its input
-* gate and the wire to it (the latch driver is not drawn yet)
+* --- loads: one latch driver's input and its wire, estimated
 CT14 t14 0 10f
 CT13 t13 0 10f
 CT12 t12 0 10f
@@ -63,13 +35,11 @@ CB2  b2  0 10f
 CB1  b1  0 10f
 CB0  b0  0 10f
 
-* --- inputs: PWL sources with 100 ps edges (corners 50 ps either side of each
-* instant) through 50 ohm, the specification's sources. Every corner is written out:
-* a PWL with r= repeat (and PULSE) lost breakpoints here under a 10 ns largest step
-* and stepped over whole clock edges.
-* CLK: rising edges at jT = 10, 20, ... ns, falling at jT + 5 ns.
-* RST_N: low from 0, released at 25 ns (a falling CLK edge), asserted at 2612 ns (mid-cycle).
-* D7..D0: the code captured at edge j (jT) is j mod 256, applied at jT - T/2.
+* --- inputs through 50 ohm, 100 ps edges
+* Every PWL corner is written out, because a repeating PWL (or PULSE) lost breakpoints in this
+* ngspice and stepped over whole clock edges.
+* CLK rises at jT = 10, 20, ... ns. RST_N is released at 25 ns and asserted again at 2612 ns.
+* D7..D0 carry j mod 256 from jT - T/2, captured at jT.
 VCLK clk_s 0 PWL(
 + 0 0 9.95n 0 10.05n {vddd} 14.95n {vddd} 15.05n 0 19.95n 0 20.05n {vddd} 24.95n {vddd}
 + 25.05n 0 29.95n 0 30.05n {vddd} 34.95n {vddd} 35.05n 0 39.95n 0 40.05n {vddd} 44.95n {vddd}
@@ -361,7 +331,7 @@ RD6 d6_s d6 50
 RD7 d7_s d7 50
 
 .control
-* No silent transient operating point: a failed op fails the run.
+* operating point, never a silent transient one
 optran 1 1 1 0 1n 0
 op
 let op_ran = 0
@@ -373,8 +343,7 @@ if op_ran = 0
   quit 1
 end
 
-* 263 cycles of 10 ns; output step 0.5 ns for the sampling grid below, largest
-* internal step 10 ns (the PWL corners are breakpoints, so every edge is resolved).
+* 263 cycles
 save clk rst_n dvdd vddd#branch t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
 tran 0.5n 2630n 0 10n
 let tran_ran = 0
@@ -392,7 +361,7 @@ if t_end < 2629.999n
   quit 1
 end
 
-* Energy drawn from VDDD, integrated on the simulator's own time points.
+* energy drawn from VDDD
 let p_vddd = -v(dvdd) * i(vddd)
 let e_vddd = integ(p_vddd)
 let e_ran = 0
@@ -404,7 +373,7 @@ if e_ran = 0
   quit 1
 end
 
-* Sample on a uniform 0.5 ns grid: index i = 20 j + phase, j the cycle (edge at jT).
+* samples on a 0.5 ns grid, i = 20 j + phase
 linearize clk rst_n dvdd e_vddd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
 let nsamp = length(time)
 if nsamp < 5261
@@ -442,8 +411,7 @@ if nsel < 526
   echo "gates: too few sample instants"
   quit 1
 end
-* Mean power over the 256 code cycles, between the quiet instants 47.5 ns and 2607.5 ns
-* (grid indices 95 and 5215; the cumulative energy is flat there, so the grid reads it).
+* mean power over the 256 code cycles, 47.5 ns to 2607.5 ns
 let e_codes = e_vddd[5215] - e_vddd[95]
 if e_codes <= 0
   echo "gates: no supply energy over the code cycles"

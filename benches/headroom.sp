@@ -1,8 +1,4 @@
 * headroom: how far VDDA can fall, or the outputs rise, before full scale moves 0.1 LSB (design review R8)
-* Node voltages only: full scale is y(255) - y(0), y = v(OUTP) - v(OUTN), from DC sweeps of dac_array at
-* codes 0 and 255. The outputs are raised by equal currents injected into OUTP and OUTN (Iup and its copy Fup_n). The post script
-* (finstep.headroom) reads the four sweeps and prints margin_vdda_mv, margin_out_mv and margin_mv (the
-* smaller); v(IREF) is printed here.
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
 Iref IREF 0 31.37u

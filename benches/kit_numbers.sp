@@ -1,7 +1,4 @@
 * kit_numbers: the kit's figures that the error budget uses, at one corner
-* vsg_unit_mv: V_SG of one unit source (w 8u, l 2u) at 3.922 uA, V_SD 0.25 V; vsg_sw_mv: V_SG of a unary
-* switch (w 12.8u, l 0.18u, bulk on source) at 62.75 uA, V_SD 0.3 V; cgg_*_ff: gate capacitance at 100 MHz;
-* cout_ff: what loads each output of dac_array besides the bench's 2 pF (code 128; from its RC pole).
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
 Vh H 0 {vddd}

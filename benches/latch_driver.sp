@@ -1,31 +1,11 @@
 Finstep latch_driver bench: crossing, switch-node excursion, delay and energy of one latch driver
-* What runs: two copies of the latch driver, each with its own supply and clock source, see the same D.
-* Copy 1 drives an 8u switch pair (error budget, switch node): two sg13_lv_pmos 8u/0.13u
-* ng=2 sharing the source node cs, bulks at VDDA, drains held at 0.125 V. Copy 2 drives the project's
-* sw_pair at weight 16 (12.8u/0.18u ng=4, bulks on the common source), the load every driver sees in
-* dac_array (binary cells carry dummy gate load). Each common-source node is fed by 16 units (62.75 uA)
-* from VDDA with 30 fF to VDDA (cascode drain and wire); each gate line has 10 fF of estimated wire.
-* T = 10 ns. CLK starts HIGH (the master follows D from t = 0) and falls at 5 ns + k T with the edges
-* the clock buffer gives in dac_core at tt (about 105 ps, 10-90 %); D moves 0.3 ns after each rising
-* edge, as the register's output does. Captured D: k=0: 1 (defines the state), k=1: 0, k=2: 1,
-* k=3: 0 (D falling, measured), k=4: 1 (D rising, measured), k=5, k=6: 1 (no data change).
-* Figures (name = value), copy 1: crossing voltage (mV) for D rising and falling and the larger as a
-* share of VDDD; common-source excursion (mV) up, down and the larger, over the whole period after
-* each measured transition (clock edges and the D move included), and over a period with no data
-* change; delay from CLK falling (50 %) to the GP/GN crossing for D rising and falling and its data
-* spread (ps); output edges 10-90 % (ps); energy from VDDD per cycle (fJ) toggling, holding and for
-* random data (their mean); the capacitance of the CLK input (fF) and its C V^2 (fJ); the power of
-* 19 drivers at 100 MHz with random data, clock inputs' C V^2 included (uW; the clock buffer's own
-* power is not). Copy 2 (prefix sw16_): crossing, common-source excursion, delays, the least gate drive
-* of the more-on switch at any instant (sw16_drive_min_mv, V(cs) less the lower gate) and both_off = 1 when
-* that falls below v_off_mv, the drive at which one such switch carries a tenth of the cell's current.
-* Run by signoff (models, temperature, vdd and vddd from its header): make latch-bench at tt.
 
 VDDD vddd 0 {vddd}
 VDDD2 vddd2 0 {vddd}
 VDDA vdda 0 {vdd}
-* clock, HIGH at t = 0; 130 ps ramps (about 105 ps 10-90 %), every corner written out (no repeat, so
-* that no edge loses its breakpoint); one source per copy
+* clocks, high at t = 0, falling at 5 ns + jT
+* The 130 ps ramps give about the 105 ps (10-90 %) of the clock buffer in dac_core. Every corner is
+* written out, because a repeating PWL loses breakpoints.
 VCLK clk 0 pwl(0 {vddd} 4.935n {vddd} 5.065n 0 9.935n 0 10.065n {vddd} 14.935n {vddd} 15.065n 0
 + 19.935n 0 20.065n {vddd} 24.935n {vddd} 25.065n 0 29.935n 0 30.065n {vddd}
 + 34.935n {vddd} 35.065n 0 39.935n 0 40.065n {vddd} 44.935n {vddd} 45.065n 0
@@ -41,7 +21,7 @@ VD d 0 pwl(0 {vddd} 10.3n {vddd} 10.4n 0 20.3n 0 20.4n {vddd} 30.3n {vddd} 30.4n
 XDUT vddd 0 clk d gp gn latch_driver
 XDUT2 vddd2 0 clk2 d gp2 gn2 latch_driver
 
-* gate lines: estimated wire, then the switch pair of one unary cell
+* copy 1: gate wire and the 8u bench pair (l 0.13u, bulks on VDDA)
 CWP gp 0 10f
 CWN gn 0 10f
 XSWP drp gp cs vdda sg13_lv_pmos w=8u l=0.13u ng=2

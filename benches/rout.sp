@@ -1,7 +1,4 @@
 * rout: output impedance of one unary cell at fs/3, with its on-side output at 279 mV (design review R10)
-* The cell under test (index 18: cs_array C14 and its sw_pair) steers to TEST, an AC source on 279 mV DC
-* (the largest swing, ss_hot); the other 18 cells steer to grounded sinks. The common-source node carries
-* dac_array's estimated wire load (Cw_cs, 5 fF). Z_u = 16 x |V/I| per unit; budget >= 0.7 Mohm at fs/3.
 Vdda VDDA 0 {vdd}
 Vgh VGH 0 {vddd}
 Iref IREF 0 31.37u

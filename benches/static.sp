@@ -1,7 +1,4 @@
 * static: the 256-code DC transfer of dac_array, gates driven from ideal sources (design review R1)
-* Gates at 0 / {vddd} from the code: GP = not D, GN = D; unary cell t (index t+4) is on for code/16 > t,
-* binary cell b follows bit b. Writes static.dat (code, y = v(OUTP) - v(OUTN)); the post script
-* (finstep.static) fits the least-squares line and prints inl_abs_lsb, dnl_abs_lsb, gain_err_pct, offset_lsb.
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
 Iref IREF 0 31.37u

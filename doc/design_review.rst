@@ -75,13 +75,13 @@ wrong quantity.
      - high
      - A and B as two concurrent processes; breakpoints rather than a small step; faults only on short benches; KLU for the transients
      - report.json: each wideband process's time at every corner; CPU time of the whole CI run
-     - open: in the clean-clone .ci/run each wideband process took 25.0 to 27.7 min with the extraction in place (budget 25); the whole run took 36 min and 233 CPU-minutes (budget 180; signoff/pending: run_time); faults run only on short benches
+     - open: in the work tree's ``make test`` of 2026-12-20 (the run of the README's table) each wideband process took 26.0 to 28.1 min with the extraction in place (budget 25) and the model bench 23.8 to 24.4 min (budget 20); the whole run took 33.8 min and 228 CPU-minutes (budget 180; signoff/pending: run_time); faults run only on short benches
    * - R10
      - output impedance formula 4 times optimistic: HD3 is (N R_L / 4 Z_u) squared
      - medium
      - Z_u at least 0.7 Mohm per unit at fs/3 and 279 mV
-     - run rout at every corner (own row at least 0.7 Mohm); wideband h3_share_db
-     - covered: rout 6.29 Mohm per unit at worst (ff_cold; row 0.7); wideband h3_share_db -65.4 dB at worst (ss_hot)
+     - run rout at every corner (own row at least 0.7 Mohm); wideband h3_share_db; run model at ss_hot (sfdr_nominal_dbc)
+     - covered: rout 6.29 Mohm per unit at worst (ff_cold; row 0.7); wideband h3_share_db -65.4 dB at worst (ss_hot), within 1 dB of the model's nominal SFDR of 66.3 dBc there
    * - R11
      - bandwidth budget ignored the wcs resistor: 248 MHz at ss_hot under the 250 MHz target
      - medium
@@ -92,8 +92,8 @@ wrong quantity.
      - matching need misstated: the worst of 30 seeds needs about 2 %, dW and dL do not average in one m = 16 device
      - medium
      - target 1.0 %, never above 1.5 %; one instance per unit in the drawn array
-     - run static over 30 seeds at tt on the extracted array (rows inl, dnl); run array over 30 seeds on signoff's per-finger extraction (cs_array row inl)
-     - covered: static worst of 30 seeds on the project's extraction INL 0.120, DNL 0.123 LSB; array bench on signoff's per-finger extraction INL 0.095 LSB worst of 30
+     - run static over 30 seeds at tt on the extracted array (rows inl, dnl); run array over 30 seeds on signoff's per-finger extraction (cs_array row inl); run model_static at every corner (own row model_yield at least 99 %)
+     - covered: static worst of 30 seeds on the project's extraction INL 0.120, DNL 0.123 LSB; array bench on signoff's per-finger extraction INL 0.095 LSB worst of 30; the model's unit sigma 0.55 to 0.74 % from the kit's coefficients and yield 100 % at every corner; the planted fault swap_binary_ports fails model_yield
    * - S1
      - a correct estimator failed the 2 % bandwidth calibration, because T/20 sampling aliases a 0.5 ns RC step
      - low
@@ -116,8 +116,8 @@ wrong quantity.
      - a 40-symbol segment cannot go through the fit, so the model's agreement would judge the codes, not the model
      - medium
      - the model bench runs dac_core alone: calibration steps of each cell class, then a fresh 200-symbol sequence C; the model never sees C
-     - the model bench's own row at ss_cold and ss_hot; a test where a model built from known steps predicts a synthetic C
-     - open: the model bench is not built (signoff/pending: model)
+     - run model at ss_cold and ss_hot (own row sdr_err at most 1.5 dB); tests: a model built from known steps predicts a synthetic C exactly, a known cubic gives its analytic SFDR, a known sigma its analytic yield, a missing or garbled block run exits 2
+     - covered: sdr_err 0.18 dB at ss_cold and 0.26 dB at ss_hot with the transients at reltol 1e-4 (3.81 dB at ss_hot with the wideband's 1e-3, whose own error lowers the transistors' SDR); the tests pass
    * - D4
      - the glitch figure counted b and read zero at 0 to 255 by construction
      - medium

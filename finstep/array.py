@@ -1,18 +1,4 @@
-"""INL and DNL of the drawn array alone, from its 19 cell currents (cs_array.toml's row inl).
-
-Input: the array bench's array.dat, ngspice `print` lines `i(vNAME) = VALUE`, one for each held drain:
-C14..C0 (the unary cells, C0 turned on first, as in dac_array: cs_array port Ct is unary cell t) and
-CB3..CB0 (the binary cells, CBb carrying bit b). Each current is in amperes, the array's current into
-the held drain (positive). A missing, repeated or unknown name, a garbled number, nan or inf, or a current
-that is not positive is refused with exit 2 and no figure.
-
-Transfer: y(code) = sum of the unary cells t < code // 16, plus the binary cells of the bits of code % 16,
-code 0..255. INL and DNL against the least-squares line, in LSB of its gain (as finstep.static):
-- inl_abs_lsb: max |INL| over the 256 codes;
-- dnl_abs_lsb: max |DNL| over the 255 steps.
-
-Usage: python3 -m finstep.array FILE
-"""
+"""INL and DNL of the drawn array alone, from its 19 cell currents."""
 import math
 import re
 import sys

@@ -1,29 +1,4 @@
-"""Polyphase least-squares fit of a DAC's sampled output (the
-specification, section 2.1; design review R2, R4, R5).
-
-The output is sampled r = 20 times per symbol. Window j holds the samples jT + k T/20, k = 0..19,
-from symbol j's capture edge, so all that symbol j causes is causal and the fit holds no latency
-constant. Each phase k is its own regression over the rows (symbols) j of the sequence:
-
-    y[j, k] = b[k] + sum_{m=0}^{L-1} ( h1[m, k] x[j-m] + h2[m, k] P2(x[j-m]) + h3[m, k] P3(x[j-m]) )
-
-with x = (code - 127.5)/127.5, P2(x) = (3x^2 - 1)/2, P3(x) = (5x^3 - 3x)/2 (diagonal kernels, memory
-L = 6 symbols): 1 + 3L = 19 unknowns per phase. The Legendre regressors are centred for uniform codes,
-so b is each phase's data-independent mean. The history x[j-m] comes from the whole applied stream,
-preamble included; only the rows of the 200 symbols are fitted (at least MIN_ROWS per phase). A phase
-whose design matrix has a condition number above COND_MAX is refused (R5).
-
-SDR (the specification 2.1): y fitted with one constant and the linear kernel h1 (per phase) alone;
-SDR = energy of the h1 part / energy of the residue, so that harmonics, the periodic offset b and every
-other error count as distortion.
-
-Bandwidth: the step response s is the cumulative polyphase sum of h1, s[mR + k] = sum_{m' <= m} h1[m', k];
-its T/20 difference a[n] = s[n] - s[n-1] is the response to a T/20-wide pulse, so
-|A(f)|/|A(0)| / sinc(f T/20) is the output's |H(f)|/|H(0)|: the same ratio as the specification's
-|H1(f)|/|H1(0)| / sinc(f T) wherever that is defined, and its divisor has no null below 2 GHz, so it
-never divides by the sinc nulls at 100 and 200 MHz (R4). The bandwidth is where it first falls 3 dB
-below 1, searched on a frequency grid up to the Nyquist rate of the samples and refined by root finding.
-"""
+"""Polyphase least-squares fit of the DAC's sampled output (design review R2, R4, R5)."""
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,10 +1,4 @@
-"""Headroom margin from the node voltages of the headroom bench (design review R8).
-
-Full scale is FS = y(255) - y(0), y = v(OUTP) - v(OUTN). The margin is how far VDDA can fall
-(margin_vdda_mv), or the on-side output rise (margin_out_mv), before FS moves by 0.1 LSB
-(0.1 x 1.96 mV) from its value at the nominal point; margin_mv is the smaller of the two.
-Usage: python3 -m finstep.headroom DIR  (DIR holds the bench's four wrdata files).
-"""
+"""Headroom margin from the node voltages of the headroom bench (design review R8)."""
 import sys
 from pathlib import Path
 

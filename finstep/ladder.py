@@ -1,12 +1,4 @@
-"""Numerics ladder of the wideband bench (design review R7, D2).
-
-Decks from the bench's own writer, around the header and cells that signoff wrote for the bench:
-
-  signoff sim -j 2 --out build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot
-  python3 -m finstep.ladder --signoff-out build/numerics/signoff --corner tt,ss_hot
-
-Exit status: 0 with the table; 1 when a simulation fails; 2 for bad input, never with a table.
-"""
+"""Numerics ladder of the wideband bench (design review R7, D2)."""
 import argparse
 import json
 import os

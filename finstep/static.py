@@ -1,23 +1,4 @@
-"""INL and DNL of the 256-code transfer against the least-squares line (the specification, sections 1
-and 2.1: INL and DNL use the least-squares gain and offset).
-
-Input: ngspice wrdata of a .dc sweep over the codes: two numeric columns, code and y = v(OUTP) -
-v(OUTN) in volts, one row per code 0..255 (an optional first line of vector names is allowed).
-Anything else (another row count, a code missing or repeated, a code that is not an integer, a
-garbled number, nan or inf) is refused with exit 2 and no figure.
-
-Figures:
-- inl_abs_lsb: max |INL| over the 256 codes, INL(c) = (y(c) - (g c + o)) / g, in LSB of the measured
-  gain g (the least-squares slope per code);
-- dnl_abs_lsb: max |DNL| over the 255 steps, DNL(c) = (y(c+1) - y(c)) / g - 1, same LSB;
-- gain_err_pct: (255 g - FS) / FS in %, against the differential full scale FS = 255 LSB of 1.96 mV
-  (499.8 mV, the specification's 500 mV);
-- offset_lsb: the line's value at mid-scale (code 127.5), whose ideal value is 0 V, in the nominal LSB
-  of 1.96 mV.
-A transfer that does not rise with the code (g <= 0) has no LSB to measure against: exit 1, no figure.
-
-Usage: python3 -m finstep.static FILE
-"""
+"""INL and DNL of the 256-code transfer against the least-squares line."""
 import re
 import sys
 from pathlib import Path

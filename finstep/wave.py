@@ -1,16 +1,4 @@
-"""Reader of ngspice wrdata records (design review R3, R7).
-
-A record is the text that ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`:
-a header line of vector names (the first is time), then one row of numbers per computed time point.
-The deck's breakpoint source puts a point exactly at every T/20 instant, so the samples are read at
-those instants, never interpolated. A record is refused (WaveError; exit 2 from the command line,
-with a clear message and no figure) when it is:
-- garbled: a row with another number of columns, a word that is not a plain number, nan or inf;
-- non-uniform: time that does not increase, or a T/20 instant with no point within TOL of it;
-- truncated or short: its last time lies before the end of the tail (codes.END_T).
-
-Usage: python3 -m finstep.wave FILE [--end-ns NS]   checks one record; exit 0 if it is sound.
-"""
+"""Reader of ngspice wrdata records (design review R3, R7)."""
 import argparse
 import re
 import sys

@@ -1,14 +1,4 @@
-"""Wideband bench of Finstep: decks A and B of the whole DAC, run side by side and fitted.
-
-Signoff runs it from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. By hand:
-  python3 -m finstep.wideband --corner tt --dir /tmp/wb          header from $PDK_ROOT, cells from build/xschem
-  python3 -m finstep.wideband --header H --netlist N --dut-netlist F --dut-name NAME --dir D
-  python3 -m finstep.wideband --accuracy-check ...               also reruns with reltol/10 and half the max step
-  python3 -m finstep.wideband --post WAVE_A WAVE_B --vdd V --vddd V   fits two records only
-Exit status: 0 with figures; 1 when a simulation fails; 2 for bad input (a missing file or .ic node, a
-refused record or stimulus, a fit that refuses), never with a figure. Every LSB figure uses the nominal
-1.96 mV, not the measured gain.
-"""
+"""Wideband bench of Finstep: decks A and B of the whole DAC, run side by side and fitted."""
 import argparse
 import json
 import os
@@ -33,9 +23,8 @@ DUT_FILES = [
 ]
 DUT_NAME = "finstep"
 
-# Simulator settings: their one default place. The accuracy check reruns with reltol / 10 and half the
-# max step (design review R7, R9); the numerics ladder (python3 -m finstep.ladder) picks them. KLU only
-# changes the linear solver of the transients, whose decks hold no .noise (known traps: KLU breaks .noise).
+# simulator settings, also read by the accuracy check and the numerics ladder
+# KLU is safe here only because these decks hold no .noise, which KLU breaks.
 SIM = {"method": "gear", "reltol": 1e-3, "max_step": 500e-12, "klu": True}
 
 VECTORS = ["v(outp)", "v(outn)", "i(vdda)", "i(vddd)"]
@@ -118,13 +107,11 @@ def supplies(header_text):
 
 
 def latch_start(dut_name):
-    """A defined start for the 19 latch drivers of the project's DAC (known traps: a transient's
-    operating point leaves a latch metastable, and the first capture then kicks the bias lines).
+    """.ic lines that start every latch driver's slave at its bit of the reset code 0x80.
 
-    The register resets to 0x80, so each latch's master holds its cell's bit of 0x80 at t = 0 (CLK
-    high, master transparent); its slave's nodes X (= D) and Y (= not D) get the same value by .ic,
-    which holds them while ngspice solves the operating point and releases them at t = 0. (A .nodeset
-    was tried first: Newton went back to the metastable point, X = Y = 0.57 V at tt.)"""
+    A transient's operating point leaves the latches metastable, and the first capture then kicks the
+    bias lines. The .ic holds X (= D) and Y (= not D) while ngspice solves the operating point and
+    releases them at t = 0. A .nodeset was tried first, and Newton went back to the metastable point."""
     if dut_name != DUT_NAME:
         return []
     lines = ["* latch drivers start in the state of the reset code (finstep.wideband.latch_start)"]
@@ -274,11 +261,16 @@ def deck_text(name, header, netlist, dut_files, dut_name, sim, record, tstop=cod
         "* sample instant exactly (design review R7)",
         f"VBRK brk 0 {codes.breakpoint_pwl()}",
         "RBRK brk 0 1MEG",
-        f".options method={sim['method']} reltol={sim['reltol']:g}",
     ]
+    return "\n".join(lines + transient_lines(sim, VECTORS, tstop, record)) + "\n"
+
+
+def transient_lines(sim, vectors, tstop, record):
+    """The simulator settings, the T/20 transient and its record."""
+    lines = [f".options method={sim['method']} reltol={sim['reltol']:g}"]
     lines += [".options klu"] if sim.get("klu") else []
-    lines += [
-        ".save " + " ".join(VECTORS),
+    return lines + [
+        ".save " + " ".join(vectors),
         f".tran {codes.DT:g} {tstop:.10e} 0 {sim['max_step']:g}",
         ".control",
         "set num_threads=1",
@@ -286,11 +278,10 @@ def deck_text(name, header, netlist, dut_files, dut_name, sim, record, tstop=cod
         "set wr_vecnames",
         "option numdgt=12",
         "run",
-        f"wrdata {record} " + " ".join(VECTORS),
+        f"wrdata {record} " + " ".join(vectors),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def check_stimulus():
@@ -430,8 +421,8 @@ def post(records, vdd, vddd):
 
 # ----------------------------------------------------------------------------------------------- main
 
-def _inputs(args):
-    """(folder, header path, netlist path, dut files, dut name)."""
+def run_files(args):
+    """(folder, header path, netlist path) from the arguments or signoff's environment."""
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
@@ -451,9 +442,18 @@ def _inputs(args):
         netlist = folder / "cells.spice"
         netlist.write_text(standalone_netlist())
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return folder, header, netlist
+
+
+def _inputs(args):
+    """(folder, header path, netlist path, dut files, dut name)."""
+    folder, header, netlist = run_files(args)
     dut_files = [Path(path) for path in args.dut_netlist] if args.dut_netlist else [ROOT / f for f in DUT_FILES]
     dut_files = [path if path.is_absolute() else (Path.cwd() / path) for path in dut_files]
-    for path in [header, netlist, *dut_files]:
+    for path in dut_files:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     return folder, header, netlist, [path.resolve() for path in dut_files], args.dut_name or DUT_NAME

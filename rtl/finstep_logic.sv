@@ -1,15 +1,10 @@
 // finstep_logic: input register and segment decoder of the Finstep DAC.
 //
-// Ports:
-//   CLK, RST_N, D[7:0] in; T[14:0], B[3:0] out. Codes are unsigned.
-//
-// - An 8-bit input register captures D on the rising CLK edge.
-// - RST_N low sets the register to 0x80 (mid-scale) asynchronously. The release
-//   of RST_N passes a two-flop synchroniser (asynchronous assert, synchronous
-//   release), so the register leaves reset on a clock edge: it captures D first
-//   at the third rising CLK edge after RST_N rises.
-// - T is the thermometer code of q[7:4]; B = q[3:0]. Both are combinational
-//   from the register, with no delay stage.
+// The register captures the unsigned code D on the rising edge of CLK. Its upper
+// nibble drives the thermometer code T of the unary cells and its lower nibble
+// drives B directly, both combinationally. RST_N low sets the register to 0x80 at
+// once, and its release passes a two-flop synchroniser, so the register captures D
+// first at the third rising edge after RST_N rises.
 `timescale 1ns / 1ps   // for simulators that need one (Icarus, d_cosim); no delays are used
 `default_nettype none
 
@@ -21,10 +16,9 @@ module finstep_logic (
     output      logic [3:0]  B
 );
 
-  localparam logic [7:0] RESET_CODE = 8'h80;  // mid-scale: differential output near 0
+  localparam logic [7:0] RESET_CODE = 8'h80;  // mid-scale
 
-  // Reset synchroniser: both flops clear at once when RST_N falls; a 1 walks
-  // through them after RST_N rises.
+  // reset synchroniser
   logic [1:0] rst_sync;
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) rst_sync <= 2'b00;
@@ -33,7 +27,7 @@ module finstep_logic (
 
   wire logic rst_n_sync = rst_sync[1];
 
-  // Input register.
+  // input register
   logic [7:0] q;
   always_ff @(posedge CLK or negedge rst_n_sync) begin
     if (!rst_n_sync) q <= RESET_CODE;

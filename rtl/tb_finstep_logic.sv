@@ -1,20 +1,4 @@
-// tb_finstep_logic: exhaustive self-checking testbench of finstep_logic (Icarus, -g2012).
-//
-// Timing: T = 10 ns, CLK rises at jT, the
-// bench moves D at jT - T/2 (mid-period), the register captures at jT.
-// The expected register value comes from a reference model written from the
-// block's timing, not from the RTL:
-//   - RST_N low: the register shows 0x80 at once, with no clock edge;
-//   - after RST_N rises, the register holds 0x80 through the first two rising
-//     edges (two-flop synchroniser) and captures D at the third (SYNC_EDGES);
-//   - T[k] = (q[7:4] > k), B = q[3:0].
-// Outputs are checked twice in every cycle: 4 ns after the edge (settled from the
-// register, before D moves) and 9 ns after it (D has moved: the outputs must not
-// follow D before the next edge), and 0.1 ns after each asynchronous reset.
-// The codes: ascending, descending, every ordered pair of codes (65,536
-// transitions), then resets asserted and released at many phases of the cycle,
-// short pulses, and a reset re-asserted during the synchroniser's count.
-// Prints "checks = N" and "failures = N"; a run with too few checks fails.
+// tb_finstep_logic: exhaustive self-checking testbench of finstep_logic (Icarus, -g2012)
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,7 +1,4 @@
-// thermo_decoder: 4-bit binary to 15-bit thermometer code.
-// therm[k] is 1 when bin > k (k = 0..14): bin = 0 gives all 0, bin = 15 all 1
-// (T14..T0 drive the fifteen unary cells).
-// Purely combinational; synthesised to sg13g2_stdcell.
+// thermo_decoder: 4-bit binary to 15-bit thermometer code, therm[k] = (bin > k)
 `timescale 1ns / 1ps   // for simulators that need one (Icarus, d_cosim); no delays are used
 `default_nettype none
 

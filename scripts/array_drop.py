@@ -1,21 +1,4 @@
-"""The drop on VDDA and VBP across the drawn array, by hand: a resistor mesh from the drawn widths
-(layout/cs_array.tcl) and the kit's sheet and via resistances (Magic's extraction rules for IHP
-SG13G2, ihp-sg13g2-extract.tech, typical and high corner). Prints the figures for the error budget.
-
-Model (um, ohm):
-- VDDA plate: Metal4 columns (6 wide on 8, 18 of them, the whole height), Metal5 rows (6 wide on 7,
-  23 rows, the whole width) and TopMetal1 rows (5 wide on 7, on the Metal5 rows); a 2 x 2 Via4 (16
-  cuts) at every Metal4/Metal5 crossing and a 2 x 3.2 TopVia1 (3 cuts) at every column on each row.
-  Nodes at the crossings; each of the 255 units draws I_u from the Metal4 node of its site.
-- Feeds: "edges", every TopMetal1 row's two ends on an ideal VDDA (the supply brought from both sides,
-  as drawn for), or "label", one point at the middle of the left edge (where the layout's one VDDA
-  label is, as the R-and-C check of `make array-rc` feeds it). A feed common to all units moves
-  every V_SG alike: a gain. What moves units apart is the spread over the sites.
-- Each unit's own path: its stack of Via3, Via2 and Via1 (6 cuts each), the Metal1 rail (3.3 long,
-  0.4 wide) and the Metal3 strap: the same I_u x R in every unit (a common degeneration).
-- VBP: no DC current (gates only), so no DC drop.
-Usage: python3 scripts/array_drop.py
-"""
+"""The drop on VDDA across the drawn array by hand, from a resistor mesh of the drawn widths."""
 import numpy as np
 
 I_U = 1e-3 / 255

@@ -1,21 +1,4 @@
-"""`make array-rc`: the supply and bias drop across the drawn array, checked once by an R-and-C extraction
-of the array bench at tt (outside CI, because a C-only extraction shows no IR drop).
-
-Writes build/array_rc/cs_array_rc.toml (signoff/cs_array.toml with parasitics = "rc" on cs_array) and
-build/array_rc/array_rc.sp (benches/array.sp, which also prints every node voltage), runs the bench at tt
-without mismatch on the C-only and on the R-and-C extraction, and prints:
-- vsg_units: the number of unit fingers found (devices of l = 2u with the gate on a VBP piece);
-- vsg_common_uv: the least fall of a unit's V_SG below its value with no wiring (V(VDDA) - V(VBP) at the
-  ports): the extraction feeds the whole 1 mA through the one VDDA label (TopMetal1, middle of the left
-  edge), and this part moves every unit alike, a gain that the least-squares line takes out;
-- vsg_spread_uv: the largest less the smallest V_SG of the units, V(source piece) - V(gate piece): what
-  moves one unit against another (budget 100 uV on any unit's V_SG);
-- vbp_spread_uv: the spread of the VBP pieces (VBP carries no DC current);
-- cell_shift_pct and inl_rc_lsb, inl_c_lsb: the largest change of a cell's current between the two
-  extractions, and the INL on each.
-Exit 1 if vsg_spread_uv exceeds 100, 2 if a run fails or its output is missing.
-By hand (drawn widths, the kit's sheet and via resistances): scripts/array_drop.py.
-"""
+"""`make array-rc`: the drop across the drawn array from an R-and-C extraction of the array bench at tt."""
 import re
 import subprocess
 import sys

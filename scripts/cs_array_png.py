@@ -1,6 +1,4 @@
-"""doc/cs_array.png: a small picture of the drawn array (build/layout/cs_array.gds) with the kit's layer
-colours. Run by KLayout in batch: klayout -zz -r scripts/cs_array_png.py
-(optional: -rd gds=PATH -rd png=PATH -rd size=PIXELS)."""
+"""doc/cs_array.png from build/layout/cs_array.gds (klayout -zz -r scripts/cs_array_png.py)."""
 import os
 
 import pya
@@ -8,7 +6,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = globals().get("gds") or os.path.join(ROOT, "build/layout/cs_array.gds")
 png = globals().get("png") or os.path.join(ROOT, "doc/cs_array.png")
-size = int(globals().get("size") or 900)
+size = int(globals().get("size") or 600)
 lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()

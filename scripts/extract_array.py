@@ -1,16 +1,5 @@
-"""The project's own extraction of cs_array (design review D1), second step: from Magic's C-only
-netlist with parallel devices merged (scripts/extract_array.tcl), write build/extract/cs_array.spice
-for the whole-DAC configuration (signoff's `extracted` key):
-- shorted dummies dropped (a MOS whose drain, gate and source are one net);
-- Magic's substrate node (`sub`, which no port reaches) tied to ground: the substrate is the DAC's VSS,
-  and a node that only capacitors reach leaves the .dc matrix singular (gmin stepping then settles
-  the static transfer 0.18 LSB off; measured);
-- a merged device's junction areas and perimeters per copy: Magic puts a node's whole diffusion on one
-  device of the node, and the kit's PSP multiplies as/ad/ps/pd by m, so each is divided by M;
-- the subcircuit's name and port order checked against the schematic's (.subckt line of
-  build/xschem/cs_array.spice);
-- the device count of this netlist, of the schematic and of signoff's own extraction
-  (build/extracted/cs_array.spice, if `signoff extract signoff/cs_array.toml` has run) printed.
+"""The project's own extraction of cs_array, second step (design review D1).
+
 Usage: python3 scripts/extract_array.py MAGIC_NETLIST OUT SCHEMATIC [SIGNOFF_EXTRACTION]
 """
 import re
@@ -68,11 +57,14 @@ def main(argv):
             continue
         if head[0] == "x" and "sg13_lv_pmos" in words:
             d, g, s = words[1:4]
+            # shorted dummy
             if d == g == s:
                 dropped += 1
                 continue
             params = dict(w.split("=", 1) for w in words[6:])
             m = float(params.get("M", params.get("m", "1")))
+            # Magic puts a node's whole diffusion on one device, and the kit's PSP multiplies as, ad, ps
+            # and pd by m, so each is written per copy.
             for key in ("as", "ad", "ps", "pd"):
                 if key in params:
                     params[key] = f"{value(params[key]) / m:.6g}"
@@ -81,6 +73,8 @@ def main(argv):
             if value(words[3]) == 0:
                 continue                               # Magic's zero-valued coupling entries
             caps += 1
+            # The substrate is the DAC's VSS. Left as a node that only capacitors reach, it makes the .dc
+            # matrix singular, and gmin stepping then settled the static transfer 0.18 LSB off.
             words[1:3] = ["0" if node.lower() in SUBSTRATE else node for node in words[1:3]]
             kept.append(" ".join(words))
         else:

@@ -1,7 +1,4 @@
-# The project's own extraction of the drawn array for the whole-DAC configuration (design review D1):
-# Magic, capacitance only, parallel devices merged. Run from build/extract by `make extract`;
-# scripts/extract_array.py then drops the shorted dummies and checks ports and order.
-# Reads build/layout/cs_array.mag (with its subcells); writes build/extract/cs_array_magic.spice.
+# First step of the project's extraction of cs_array: Magic, C only, parallel devices merged (make extract)
 addpath ../layout
 load cs_array -silent
 select top cell

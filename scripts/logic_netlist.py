@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Write the SPICE netlist of finstep_logic from its Yosys gate-level Verilog.
-
-Reads build/netlist/finstep_logic.v (Yosys `write_verilog -noattr`, cells of the
-IHP SG13G2 sg13g2_stdcell library) and writes
-
-  build/netlist/finstep_logic.spice  one `.subckt finstep_logic` with the block's
-                                     ports in the block's order (buses split, MSB
-                                     first), one X line per instance with the pins
-                                     in the order of the kit's SPICE subcircuit and
-                                     the kit's VDD, VSS on VDDD, VSS;
-  build/netlist/finstep_logic.cells  the kit cells used, one a line, sorted.
-
-Yosys' own write_spice cannot serve (the design review, R6): it takes pins from
-the kit's Verilog (no VDD, VSS), writes buses LSB first, names constant 1 `Vdd`
-and writes no .subckt.
-
-It refuses, with exit status 2 and a message, a cell that is not in the kit, a
-cell pin left unconnected or connected to a constant, an assign it cannot
-resolve (a constant, an expression, two ports joined), a net with no driver or
-with two, and a port list that is not the block's.
-
-Usage (from the project root, PDK_ROOT set):
-    python3 scripts/logic_netlist.py [--verilog V] [--spice S] [--cells C]
-                                     [--kit-spice K] [--kit-verilog KV]
-"""
+"""Write the SPICE netlist of finstep_logic from its Yosys gate-level Verilog."""
 
 import argparse
 import os

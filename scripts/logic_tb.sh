@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# logic_tb.sh: compiles and runs the RTL testbench of finstep_logic with Icarus Verilog.
-#   bash scripts/logic_tb.sh          RTL (rtl/finstep_logic.sv, rtl/thermo_decoder.sv)
-#   bash scripts/logic_tb.sh gates    the synthesised netlist build/netlist/finstep_logic.v
-#                                     with the kit's standard-cell Verilog models
-# Prints the testbench's "failures = N" line and exits 0 once the testbench ran to its
-# end, so that signoff judges N; exits non-zero when no such line was printed.
+# logic_tb.sh [rtl|gates]: the RTL testbench of finstep_logic in Icarus, on the RTL or the synthesised netlist
 set -u -o pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -54,6 +49,7 @@ if [ -z "$line" ]; then
   echo "logic_tb.sh: the testbench printed no 'failures = N' line" >&2
   exit 1
 fi
+# A run that reached its end exits 0 whatever N is, because signoff judges N.
 echo "$line"
 if [ "$status" -ne 0 ]; then
   echo "logic_tb.sh: vvp exited with status $status" >&2

@@ -17,6 +17,7 @@ CONFIGS = ["finstep", "cs_array"]
 NETLIST_WORDS = {"layout": "extracted array (signoff's extraction)", "extracted": "extracted array",
                  "schematic": "schematic", "configured": "RTL in Icarus",
                  "": "no netlist"}
+BENCH_WORDS = {"logic": "RTL in Icarus", "flow": "routed logic (OpenROAD flow)", "gates": "logic netlist in ngspice"}
 
 
 def fail(message):
@@ -55,6 +56,14 @@ def on_extraction(run_folder, extracted):
     return bool(found) and all(f == want for f in found)
 
 
+def bench_words(bench, run_folder, extracted):
+    """What a command bench simulated, where signoff's netlist word does not tell; None for the others."""
+    if bench in ("model", "model_static"):
+        array = "the extracted array" if on_extraction(run_folder, extracted) else "the schematic array"
+        return f"behavioural model from block runs on {array}"
+    return BENCH_WORDS.get(bench)
+
+
 def netlists(rows, name, runs, extracted):
     """Row -> the words for the netlists it was simulated on."""
     seen = defaultdict(set)
@@ -63,7 +72,13 @@ def netlists(rows, name, runs, extracted):
     words = {row: " and ".join(sorted(w)) for row, w in seen.items()}
     if name == "finstep":
         for row, bench in benches_of(name).items():
-            if row in words and on_extraction(runs / name / "spec" / bench, extracted):
+            if row not in words:
+                continue
+            folder = runs / name / "spec" / bench
+            special = bench_words(bench, folder, extracted)
+            if special:
+                words[row] = special
+            elif on_extraction(folder, extracted):
                 words[row] = "extracted array, other cells schematic"
     return words
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Netlist one xschem leaf cell to build/xschem/CELL.spice as a .subckt.
-
-xschem (run with top_is_subckt) writes the cell's ports but not the parameters that its
-schematic declares in the K block's template (sw_pair's weight wt). This script runs xschem,
-then appends those defaults to the .subckt line, so the cell can be called as `X.. sw_pair wt=8`.
-It fails (exit 2) when xschem fails, writes no .subckt, or reports a missing symbol.
-"""
+"""Netlist one xschem leaf cell to build/xschem/CELL.spice as a .subckt with its parameters' defaults."""
 import os
 import re
 import subprocess
@@ -59,6 +53,8 @@ def main():
     head = re.search(rf"^\.subckt {re.escape(cell)}\b[^\n]*(\n\*\+[^\n]*)*", text, re.M | re.I)
     if not head:
         fail(f"{out} holds no .subckt {cell}")
+    # xschem writes the ports but not the template's parameters (sw_pair's wt), so we append their
+    # defaults, and a cell can be called as `X.. sw_pair wt=8`.
     params = template_params(sch.read_text())
     if params:
         line = head.group(0).split("\n")[0]

@@ -1,8 +1,4 @@
-* dac_array: bias, current-source array, switches and loads of Finstep; no clocked part, so that
-* DC benches drive the switch gates from ideal sources (design review R1).
-* Ports: VDDA VSS GP18..GP0 GN18..GN0 IREF OUTP OUTN.
-* Index 18..4 are the unary cells (T14..T0), 3..0 the binary cells B3..B0. GPk low steers cell k to OUTP.
-* Estimated wire loads are named capacitors Cw_*; they go when the array is drawn and extracted.
+* dac_array: bias, sources, switches and loads with no clocked part (design review R1)
 .subckt dac_array VDDA VSS GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN
 Xbias VDDA VSS IREF VBP VBC bias_mirror
 Xarray VDDA VBP VBC CS18 CS17 CS16 CS15 CS14 CS13 CS12 CS11 CS10 CS9 CS8 CS7 CS6 CS5 CS4 CS3 CS2 CS1 CS0 cs_array
@@ -28,11 +24,9 @@ Xsw3 VDDA CS3 GP3 GN3 OUTP OUTN sw_pair wt=8
 Xsw2 VDDA CS2 GP2 GN2 OUTP OUTN sw_pair wt=4
 Xsw1 VDDA CS1 GP1 GN1 OUTP OUTN sw_pair wt=2
 Xsw0 VDDA CS0 GP0 GN0 OUTP OUTN sw_pair wt=1
-* dummy gate load of the binary cells: a PMOS of half the missing switch width (0.8u a unit, l 0.18u),
-* S, D and B on VDDA. Half, not all of it: a binary cell's common-source node is heavy for its current
-* (its wire does not scale with the weight), so its current follows its gate later than a unary cell's.
-* The lighter load lets the binary gates lead a little; the gate skew falls and the glitch's
-* direction-dependent part with it (error budget, glitch).
+* dummy gate load of the binary cells, half the missing switch width
+* Half, because a binary cell's current follows its gate later than a unary cell's (its common-source
+* node is heavy for its current), so its gate should lead a little (error budget, glitch).
 XdumP3 VDDA GP3 VDDA VDDA sg13_lv_pmos w=3.2u l=0.18u ng=2 m=1
 XdumN3 VDDA GN3 VDDA VDDA sg13_lv_pmos w=3.2u l=0.18u ng=2 m=1
 XdumP2 VDDA GP2 VDDA VDDA sg13_lv_pmos w=4.8u l=0.18u ng=3 m=1
@@ -41,10 +35,7 @@ XdumP1 VDDA GP1 VDDA VDDA sg13_lv_pmos w=5.6u l=0.18u ng=3 m=1
 XdumN1 VDDA GN1 VDDA VDDA sg13_lv_pmos w=5.6u l=0.18u ng=3 m=1
 XdumP0 VDDA GP0 VDDA VDDA sg13_lv_pmos w=6u l=0.18u ng=3 m=1
 XdumN0 VDDA GN0 VDDA VDDA sg13_lv_pmos w=6u l=0.18u ng=3 m=1
-* estimated wire loads (error budget, bandwidth and timing): gate lines 10 fF each from the latch
-* driver to its pair; common-source nodes 5 fF (the wire from the array's drain bar to its switch pair,
-* not drawn); each output bus 60 fF along the 19 cells. The bias lines' estimates (Cw_vbp, Cw_vbc) went
-* when the array was drawn: its extraction carries VBP and VBC across the array.
+* estimated wire: output buses 60 fF, gate lines 10 fF, common-source nodes 5 fF to the drawn array
 Cw_outp OUTP VSS 60f
 Cw_outn OUTN VSS 60f
 Cw_gp18 GP18 VSS 10f

@@ -1,23 +1,9 @@
 * dac_core: clock buffer, 19 latch drivers and dac_array
-* Ports: VDDA VDDD VSS CLK T14..T0 B3..B0 IREF OUTP OUTN. Index 18..4 of GP/GN are T14..T0 (unary),
-* 3..0 are B3..B0 (binary). Every latch driver captures its bit on the falling edge of CLK and drives
-* GPk = not bit, GNk = bit into dac_array (GPk low steers cell k to OUTP).
-* The clock buffer is a kit standard cell on VDDD; it alone drives the 19 latch clock inputs, so the
-* cell-to-cell skew at the switch gates comes from the clock net only (error budget, timing).
-* The gate lines' estimated wire (10 fF each) is in dac_array; the clock net's is below.
 .subckt dac_core VDDA VDDD VSS CLK T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0
 + IREF OUTP OUTN
-* clock buffer: sg13g2_buf_16 (pins X A VDD VSS), the kit's strongest buffer, drives the latch clock net
-* CLKL: 19 latch clock inputs of 15 fF each (latch_driver bench, c_clk_ff) and the wire below, about
-* 330 fF. Measured in the dac_core transient at tt: CLK to CLKL 115 ps, CLKL falling edge 106 ps and
-* rising edge 144 ps (10-90 %); the latch drivers' delay, not their crossing, follows these edges.
+* clock buffer (pins X A VDD VSS): the kit's strongest, for 19 clock inputs of 15 fF and the spine
 Xckbuf CLKL CLK VDDD VSS sg13g2_buf_16
-* Cw_clk estimates the clock spine beside the 19 drivers: about 200 um of Metal2 at about 0.2 fF/um
-* (the kit's Magic extraction rules: 18 aF/um2 area, 35 aF/um fringe per edge, plus coupling).
-* Skew estimate (not simulated here, the net is lumped): a 1 um wide spine (about 20 ohm at
-* 0.1 ohm/sq) driven at its centre has an Elmore delay under 5 ps to its ends, within the 20 ps budget;
-* to be checked on the drawn layout. In the transient, the gate crossings of unary and binary cells differ
-* by up to 2 ps at tt (4 ps ss_hot): the binary cells carry half the missing gate load (dac_array).
+* clock spine, estimated: about 200 um of Metal2 at 0.2 fF/um, lumped
 Cw_clk CLKL VSS 40f
 * latch drivers (ports VDDD VSS CLK D GP GN)
 XL18 VDDD VSS CLKL T14 GP18 GN18 latch_driver

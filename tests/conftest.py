@@ -1,6 +1,4 @@
-"""Synthetic DAC outputs and records for the estimator's tests (the specification 2.2; design review
-R2-R5, R7). Every synthetic output is built from the applied stream of finstep.codes, so its history
-runs through reset and preamble exactly as a simulated record's does."""
+"""Synthetic DAC outputs and records for the estimator's tests, built from the applied streams."""
 import os
 import subprocess
 import sys

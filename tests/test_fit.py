@@ -1,5 +1,4 @@
-"""The estimator's cases of the specification (2.2, cases 1-4) and design review R2, R4, R5, on synthetic
-outputs driven by the applied streams of finstep.codes."""
+"""The estimator's cases (specification 2.2, cases 1-4; design review R2, R4, R5)."""
 import numpy as np
 import pytest
 

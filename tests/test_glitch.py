@@ -1,5 +1,4 @@
-"""Glitch post (design review D4): a known glitch area is read, a periodic offset alone reads zero,
-and a missing, garbled or short record is refused."""
+"""Glitch post (design review D4): known areas, an offset alone, refused records."""
 import numpy as np
 import pytest
 

@@ -1,5 +1,4 @@
-"""Switch-node post: a known excursion and skew are read, the worst of unequal cells in both orders is
-found, and a missing, garbled or wrong record is refused."""
+"""Switch-node post: known excursion and skew, worst cell in both orders, refused records."""
 import numpy as np
 import pytest
 

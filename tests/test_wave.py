@@ -1,5 +1,4 @@
-"""Specification 2.2 case 5: a truncated or garbled waveform file is refused with a clear error and a
-non-zero exit, and no figure is printed (also non-uniform and short records; R3, R7)."""
+"""Specification 2.2 case 5 and the other refusals of the record reader (R3, R7)."""
 import numpy as np
 import pytest
 

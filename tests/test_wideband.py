@@ -1,6 +1,4 @@
-"""The wideband command bench: framing on synthetic records (design review R3), the deck writer, its
-failures, and the calibration deck of an ideal behavioural DAC run by ngspice through the very same deck
-writer and post (R7)."""
+"""The wideband command bench: framing, deck writer, failures and the calibration deck (R3, R7)."""
 from pathlib import Path
 
 import numpy as np
@@ -228,12 +226,9 @@ def test_changed_stimulus_refused(tmp_path, monkeypatch):
 TAU = 250 * 2e-12       # the ideal DAC's 250 ohm load with the bench's 2 pF: 0.5 ns = T/20
 
 
-# The calibration DAC steps its current within 10 ps, far sharper than the transistor DAC's switch edges,
-# and at the wideband bench's default reltol (1e-3) the truncation error after each such step alone reads
-# SDR 54.6 dB (Design failures). The calibration proves the deck writer, sampling and post; it runs at
-# the settings it was written for, reltol 1e-4 and a 50 ps max step (69.6 dB at a 500 ps max step). The
-# transistor DAC's numerics at the bench's own settings are proven separately, by the numerics ladder
-# (make numerics; review D2).
+# The calibration runs at reltol 1e-4 and a 50 ps max step, not at the bench's settings. Its DAC steps
+# within 10 ps, and at reltol 1e-3 the truncation error after each step alone reads SDR 54.6 dB (Design
+# failures); the transistor DAC's own numerics are the ladder's (make numerics).
 CAL_RELTOL = 1e-4
 CAL_MAX_STEP = 50e-12
 

@@ -8,10 +8,10 @@ T {bias_mirror: cascode bias for the array from the bench reference IREF = 31.37
 T {M1: 8 units, each the array's unit source (w 8u, l 2u, 4u fingers): the array copies it 16:8 per unary cell and w:8 per binary cell (error budget, matching).} -400 -390 0 0 0.25 0.25 {}
 T {M2: the reference cascode, half a unary cell's (w 32u, l 0.3u, 4u fingers), so M1 and the array's sources see one drain voltage.} -400 -370 0 0 0.25 0.25 {}
 T {R1 (VBP to VBC, w 0.5u, l 15u, 7.8 kohm typ): IREF x R1 = 0.25 V puts VBC so low that the sources keep V_SD = V_DSAT + 50 mV or more at ss_cold} -400 -350 0 0 0.25 0.25 {}
-T {and ss_hot; it tracks the rppd corners, which the stack tolerates (error budget, headroom: 65 mV margin at ss_cold).} -400 -330 0 0 0.25 0.25 {}
+T {and ss_hot; it tracks the rppd corners, which the stack tolerates (error budget, headroom: 58 mV margin at ss_cold).} -400 -330 0 0 0.25 0.25 {}
 T {R2 (VBC to IREF, w 0.5u, l 5u, 2.7 kohm): keeps the pin apart from the cascode bias line; with C2 it filters what the pin brings (pole 29 MHz).} -400 -310 0 0 0.25 0.25 {}
 T {C1 (VBP to VDDA, 26u x 26u cmim, 1.0 pF) and C2 (VBC to VDDA, 36u x 36u cmim, 1.9 pF): decouple the bias lines against switching kickback,} -400 -290 0 0 0.25 0.25 {}
-T {referred to VDDA as the gates are (error budget, bias lines: kickback <= 0.1 LSB). VBP also carries the array's 37 pF of source gates.} -400 -270 0 0 0.25 0.25 {}
+T {referred to VDDA as the gates are (error budget, bias lines: kickback <= 0.1 LSB). VBP also carries the array's 32.5 pF of source gates.} -400 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=8u ng=2 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDDA}

@@ -7,7 +7,7 @@ E {}
 T {cs_array: the cascoded PMOS current sources, 15 unary cells of 16 units (C14..C0) and binary cells of 8, 4, 2, 1 units (CB3..CB0).} -400 -460 0 0 0.3 0.3 {}
 T {MS*: the unit source is w 8u, l 2u (4u fingers), m = the cell's weight. 16 um2 of gate gives sigma(I)/I = 0.70 % per unit at V_ov 0.16 V} -400 -430 0 0 0.25 0.25 {}
 T {(A_VT 2.2 mV.um and A_beta 0.33 %.um, g_m/I 12.6 /V): under the 1.0 % target, and V_ov 0.16 V leaves the stack its 50 mV at ss_cold (error budget, matching; headroom).} -400 -410 0 0 0.25 0.25 {}
-T {One instance per cell with m copies shares one mismatch draw at sigma/sqrt(m): the cell's statistics are right; the drawn array will have one instance per unit.} -400 -390 0 0 0.25 0.25 {}
+T {One instance per cell with m copies shares one mismatch draw at sigma/sqrt(m): the cell's statistics are right; the drawn array has one instance per unit.} -400 -390 0 0 0.25 0.25 {}
 T {MC*: one cascode per cell, w = 4u per unit, l 0.3u: V_ov near 0.1 V keeps V_DSAT small (headroom) while g_m r_o > 30 lifts the cell's output impedance} -400 -370 0 0 0.25 0.25 {}
 T {(error budget, output impedance); l 0.3u rather than 0.13u for r_o and for its drain capacitance on the common-source node.} -400 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MS14 l=2u w=8u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}

@@ -140,7 +140,7 @@ C {lab_pin.sym} 120 670 0 1 {name=l_120_670 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 120 730 0 1 {name=l_120_730 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 120 700 0 1 {name=l_120_700 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 80 700 0 0 {name=l_80_700 sig_type=std_logic lab=X}
-T {M23-M26: output inverters GP = not X, GN = not Y, each into one 16u switch gate (dac_array) and 10 fF of wire. NMOS 3.5u pulls the gate of the switch turning on low first (44 ps, tt, 10-90 %); PMOS 2.75u lifts the other in 64 ps, so the crossing lands at about 0.4 VDDD. The PMOS sets the overlap of the pair: in the dac_core transient at tt, PMOS 2u / 2.5u / 2.75u / 3u moved the common-source node by 44 / 19 / 22 / 25 mV, and 2.75u had the least worst corner (32 mV at ss_hot)} 1720 660 0 0 0.2 0.2 {}
+T {M23-M26: output inverters GP = not X, GN = not Y, each into one switch gate of 12.8u (dac_array) and 10 fF of wire. NMOS 3.5u pulls the gate of the switch turning on low first (44 ps, tt, 10-90 %); PMOS 2.75u lifts the other in 64 ps, so the crossing lands at about 0.4 VDDD. The PMOS sets the overlap of the pair: in the dac_core transient at tt, PMOS 2u / 2.5u / 2.75u / 3u moved the common-source node by 44 / 19 / 22 / 25 mV, and 2.75u had the least worst corner (32 mV at ss_hot, with the former 16u switch)} 1720 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M24 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l_320_670 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 320 730 0 1 {name=l_320_730 sig_type=std_logic lab=VSS}

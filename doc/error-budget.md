@@ -107,8 +107,8 @@ Four changes were tried on the schematic array at ss_hot, none taken:
 | make-before-break interlock on the output pull-ups | 131.7 (15.6 / 131.7) | crossing 0.06 VDDD |
 | 30 fF MIM from each node to VDDA | 21.9 (21.9 / 11.7); ff_cold 19.2 | glitch at tt 1.01 to 1.21 pV s |
 
-The latch driver's own bench (`make latch-bench`; benches/latch_driver.sp) drives the project's 16u
-pair with a common-source node of 62.75 uA and 30 fF, lighter than the drawn array's. It prints the
+The latch driver's own bench (`make latch-bench`; benches/latch_driver.sp) drives the project's unary
+pair (12.8u) with a common-source node of 62.75 uA and 30 fF, lighter than the drawn array's. It prints the
 crossing, the delay from CLK, and `both_off`, set when the more-on switch's drive V(CS) - V(gate)
 falls below the drive at which one such switch carries a tenth of the cell's current:
 
@@ -133,8 +133,8 @@ alone for 33 symbols, with T and B driven through 50 ohm and 100 ps edges just a
 clock edge. Each pick a -> b is scheduled a, a, b, a, and a group entered by a step of more than one
 code gets one more symbol at a first, so that the step into a has settled before the period a -> a.
 The net glitch impulse of a pick is the integral over the period of b, from its rising clock edge, of
-y(a -> b) - y(a -> a) - (delta / 255) (y(0 -> 255) - y(0 -> 0)) (second seed paper, section 5.1;
-review D4). The period before carries the same periodic offset, and the scaled full-scale step takes
+y(a -> b) - y(a -> a) - (delta / 255) (y(0 -> 255) - y(0 -> 0)) (Practical Telecom DAC Testing,
+section 5.1; review D4). The period before carries the same periodic offset, and the scaled full-scale step takes
 out the linear settling, so a pure offset b reads zero. The post refuses a record that is short,
 garbled or off the expected levels. At tt, reltol 1e-4 with a 20 ps step read within 0.03 pV s of the
 bench's reltol 1e-3 and 50 ps, which take about 3 min a corner.
@@ -212,7 +212,12 @@ TopMetal1 18 and 21, Via1-4 9 ohm a cut typical and 20 high, TopVia1 2.2 and 4).
 slit mesh, because the kit's slot rule forbids metal wider than 30 um: Metal4 columns 6 um wide on an
 8 um pitch, Metal5 rows 6 um on 7 um with TopMetal1 rows 5 um wide on them, 16-cut Via4 at every
 crossing and 3-cut TopVia1 at every column. VBP carries only gate current, so it has no DC drop. The
-hand model is `python3 scripts/array_drop.py`:
+hand model is `python3 scripts/array_drop.py`. It places a node at every crossing of the 18 Metal4
+columns and 23 Metal5 rows, and each of the 255 units draws I_u from the Metal4 node of its site. The
+supply is fed either at both ends of every TopMetal1 row, as drawn for, or at one point in the middle
+of the left edge, where the layout's one VDDA label is. Each unit's own path (its 6-cut Via3, Via2 and
+Via1, the Metal1 rail of 3.3 by 0.4 um and the Metal3 strap) carries the same I_u in every unit, so
+it is a common degeneration:
 
 | case | plate fall, uV | spread over the units, uV | own via stack, uV (every unit alike) |
 |---|---|---|---|
@@ -232,14 +237,35 @@ C-only extraction, and the INL moves from 0.0046 to 0.0100 LSB.
 ## Timing
 
 Cell-to-cell skew at the switch gates <= 20 ps at every corner: one clock buffer drives 19 equal latch
-drivers, each loading one unary switch pair's gates (binary cells carry dummy gate load: 16u of
-switch gate on every driver output), so the skew comes from the clock net only.
+drivers, each loading one unary switch pair's gates (the binary cells carry dummy gate load, half of
+the switch width that they lack), so the skew comes mostly from the clock net.
+
+The clock buffer is the kit's sg13g2_buf_16. Its net CLKL carries the 19 latch clock inputs of 15 fF
+each (latch driver bench, c_clk_ff) and about 200 um of Metal2 spine, estimated at 0.2 fF/um from the
+kit's Magic extraction rules (18 aF/um2 of area, 35 aF/um of fringe per edge, plus coupling), about
+330 fF in all. In the dac_core transient at tt, CLK reaches CLKL after 115 ps, and CLKL falls in 106 ps
+and rises in 144 ps (10-90 %). The latch drivers' delay follows these edges, their crossing does not.
+The net is lumped in the netlists. By hand, a 1 um wide spine (about 20 ohm at 0.1 ohm/sq) driven at its
+centre has an Elmore delay under 5 ps to its ends, which a drawn clock net must confirm. In the
+transient, the gate crossings of unary and binary cells differ by up to 2 ps at tt and 4 ps at ss_hot,
+because the binary cells carry only half the missing gate load (Glitch).
+
+The logic is timed on its routed layout by the kit's stock OpenROAD flow (`make flow`, that is
+`python3 scripts/flow.py`, also the sign-off bench flow). The constraints give D7..D0 and RST_N 1 to 4 ns
+after the rising edge from a bus on the same clock, and time T14..T0 and B3..B0 against the falling edge,
+where the latch drivers capture, with 0.4 ns of latch setup (the master captured with 0.3 to 0.4 ns at
+ss_cold) and 0.5 ns of hold. Each corner is read with its own Liberty loaded and a 5 % derate, the RC
+11 % high at slow and 11 % low at fast. Measured: setup slack 3.216 ns at the slow corner (q[7] to T0),
+hold slack 0.116 ns at the fast corner (the synchroniser's second stage), no router violation and no
+marker of the kit's maximal KLayout deck. A run takes about 2 min on two threads. The flow's own LVS
+step fails as installed, so it is not run; the gates bench checks the project's own synthesis of the
+same RTL in ngspice, and the flow synthesises it again for placement.
 
 ## Offset b
 
 <= 0.15 LSB RMS and <= 0.5 LSB pp (limit 1 pp): a square b of 1 LSB pp alone caps SDR at 43 dB.
 Sources: clock feedthrough of the latch drivers into the outputs (through the switches' gate-drain
-overlap: 16u x 0.3 fF/um = 5 fF per gate, equal on both sides when both gates move oppositely) and
+overlap: 12.8u x 0.3 fF/um = 4 fF per gate, equal on both sides when both gates move oppositely) and
 supply bounce on VDDA shared by logic-free cells. Measured by the wideband bench.
 
 ## Bandwidth (review R11)
@@ -256,10 +282,44 @@ latch drivers and clock 0.6 mW, logic 0.6 mW. Measured by the wideband bench ove
 
 ## Noise
 
-Mid-code output noise to fs/2 <= 0.1 LSB RMS (model input, stated as an estimate): thermal noise of the
-255 unit sources, 4kT gamma g_m per unit with g_m = 12.6 /V x 3.92 uA = 49 uS, into 250 ohm per side,
-with the load resistors' own 4kT/R, over 50 MHz: about 6 uV RMS per side, 0.005 LSB; flicker noise of
-the sources is below that above 1 MHz. The model's .noise run will replace this estimate.
+Mid-code output noise to fs/2 <= 0.1 LSB RMS. By hand: thermal noise of the 255 unit sources, 4kT gamma
+g_m per unit with g_m = 12.6 /V x 3.92 uA = 49 uS, into 250 ohm per side, with the load resistors' own
+4kT/R, over 50 MHz: about 6 uV RMS per side, 0.005 LSB. The model bench's .noise run at mid-code
+(Sparse solver, every device of the DAC) reads 0.0170 LSB RMS at ss_cold and 0.0198 at ss_hot, an
+estimate, because ngspice has no periodic noise analysis (run of the README's table, bench model). The
+bench checks that each load resistor makes 0.5 to 2 times its 4kTR; it read 0.97 to 0.98.
+
+## Behavioural model (review D3, R10, R12)
+
+The bench model builds the model at ss_cold and ss_hot from its own block runs on the extracted array:
+a .op of dac_array with each cell steered to OUTP in turn and OUTP held from 0 to 0.4 V, copies of one
+unit at the array's bias for g_m/I, the .noise run, and dac_core transients without the logic that hold
+the calibration steps (each class both ways at codes 16, 128 and 239 less the step, and 8 and 15 unary
+cells together). The transistors' run of the fresh sequence C goes beside them and is used only for the
+agreement row. The transients run at reltol 1e-4 (500 ps, gear, KLU): at the wideband's 1e-3 the
+simulator's own error in C is 0.33 LSB RMS against 1e-4 and lowers the transistors' SDR by 2.5 dB at
+ss_hot, which read 3.81 dB of disagreement there (Design failures, model).
+
+Figures of the run of the README's table (`make test` in the work tree, 2026-12-20):
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| g_m/I of a unit, /V | 13.08 | 9.62 |
+| sigma of a unit's current, % | 0.732 | 0.547 |
+| SDR of C, model / transistors, dB | 58.88 / 58.70 | 59.93 / 59.67 |
+| agreement, dB (row sdr_err, at most 1.5) | 0.18 | 0.26 |
+| SFDR near fs/3, worst of 30 draws (nominal), dBc | 62.38 (66.21) | 63.28 (66.28) |
+| INL and DNL yield, 10,000 draws, % | 100 | 100 |
+| mid-code noise to fs/2, LSB RMS | 0.0170 | 0.0198 |
+| run, wall / CPU, min | 24.4 / 30.9 | 23.8 / 29.9 |
+
+The bench model_static repeats the .op part and the yield at all four corners in seconds (sigma 0.64 %
+at tt, 0.74 % at ff_cold, yield 100 % at every corner, nominal INL 0.0049 LSB and DNL 0.0095 LSB at tt,
+equal to the static bench's). The yield agrees with the static run's worst of 30 seeds (INL 0.120, DNL
+0.123 LSB), which sits far inside the limits. The SFDR's worst spur sits near DC and comes from the
+drawn errors; without them the SFDR is 66.2 dBc, set by the output-voltage dependence of the cells'
+currents and the code-dependent steps. The wideband fit's h3 share at ss_hot is -65.4 dB of the signal,
+within 1 dB of that nominal SFDR (review R10).
 
 ## SDR split (review R7)
 
@@ -359,6 +419,14 @@ command.log (run_s_a, run_s_b), took:
 
 So both the 25 min per process and the 180 CPU-minutes are missed (the pending list, row run_time).
 The wall time stays within the 45 min bound but over the 30 min aim. The bench's `minutes` is 45.
+
+With the model and the flow added, the work tree's `make test` of 2026-12-20 (8 cores, the run of the
+README's table) took 33.8 min wall and 228 CPU-minutes (user time). Its wideband processes took 26.0 to
+28.1 min (tt 26.7 / 27.2, ss_cold 28.1 / 28.1, ss_hot 26.0 / 26.1, ff_cold 26.9 / 26.5 min for A / B),
+and the model bench 24.4 min at ss_cold and 23.8 min at ss_hot (30.9 and 29.9 CPU-minutes, three
+ngspice each), against its budget of 20 min; alone it takes 12 to 13 min. The flow bench takes about
+2 min. The model's time-out is 30 min, because beside the eight wideband processes its first run in a
+whole sign-off stopped at 20 (Design failures).
 
 ## Crossed corners
 

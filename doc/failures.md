@@ -210,11 +210,47 @@
 - Cause: the check read v(vddd), which the deck's .save left out.
 - Fix: the check reads a saved node, v(outp).
 
-## Glitch: 1.07 to 1.26 pV s at tt, ss_cold and ss_hot (dac_core; open)
+## Glitch: 1.07 to 1.26 pV s at tt, ss_cold and ss_hot (dac_core)
 - What failed: the glitch row (1 pV s) at tt, ss_cold and ss_hot, always at the pick 15 -> 16.
 - Cause: the transition itself. One part changes sign with the direction, as if the unary cell
   steered 10-15 ps before the binary cells it replaces; the other keeps its sign and grows with the
   common-source capacitance and the load resistance.
-- Fix: not found yet. A 30 fF MIM on each common-source node raised tt to 1.21 pV s; a 0.18 um switch
-  lowered the second part and raised the first. Listed in signoff/pending.
+- Fix: a 30 fF MIM on each common-source node raised tt to 1.21 pV s, and a 0.18 um switch alone
+  lowered the second part and raised the first. The switch went to 0.8u a unit at l 0.18u, and the
+  binary cells' dummy gate load to half the missing width, which gave 0.64 to 0.85 pV s at the four
+  corners. The crossed corner ff_wcs_hot still reads 1.14 pV s (signoff/pending, crossed_glitch).
 
+## Model: the model's SDR of sequence C read up to 8.9 dB above the transistors' (finstep.model)
+- What failed: the sdr_err row (1.5 dB) at ss_hot. With one step response a class, calibrated at code
+  128, the model read 66.05 dB against the transistors' 57.14 dB.
+- Cause: a switching cell's common-source node steps by an amount set by which output is high, and a
+  unary transition changes shape with the number of unary cells switching together. Above that, the
+  transistor run itself was off: at reltol 1e-3 sequence C differs from a 1e-4 run by 0.33 LSB RMS,
+  which lowers the transistors' SDR by 2.5 dB and follows no function of the codes.
+- Fix: calibration steps at three base codes (16, 128, 239 less the step) and steps of 8 and 15 unary
+  cells, then the model bench's transients at reltol 1e-4. ss_hot went from 8.91 to 4.60, 3.81 (reltol
+  1e-3) and 0.26 dB (1e-4), ss_cold to 0.19 dB.
+
+## Model bench: dac_core's clock buffer missing from the bench's cells (finstep.model)
+- What failed: the first run stopped with "unknown subckt sg13g2_buf_16".
+- Fix: the bench lists the kit cells as the wideband bench does. scripts/check_cells.py compares every
+  list that names a kit cell with the netlists.
+
+## Model bench: killed by its 20 min time-out in the whole sign-off run (finstep.model)
+- What failed: both corners' transient C was still running after 20 min, so signoff stopped the bench.
+  Alone it takes 12 to 13 min (three ngspice at once).
+- Cause: in the whole run it shares the eight cores with the eight wideband processes and the other
+  benches, 15 ngspice at once.
+- Fix: the bench's time-out is 30 min; its budget of 20 min stays, and the time each run takes is in
+  the error budget (Run time).
+
+## Flow: the power grid would not fit the first floorplan (flow/config.mk)
+- What failed: the floorplan stopped with PDN-0185 at a core utilisation of 30 %.
+- Cause: the core was 49 um wide, and the stock grid's TopMetal1 straps need more than about 54 um.
+- Fix: CORE_UTILIZATION 15, a core of 69 um.
+
+## Flow: a missing constraint passed as slack (scripts/flow.py)
+- What failed: with no output delay on T and B the setup slack read 5.89 ns in place of 3.24 ns, with
+  only a warning, and a path with nothing timed reads INF, which a min-0 row would pass.
+- Fix: the script fails unless `check_setup -verbose` prints nothing and every slack is a finite
+  number.

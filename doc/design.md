@@ -1,0 +1,306 @@
+# Finstep design
+
+Finstep is an 8-bit, 100 MS/s differential current-steering DAC on IHP SG13G2. A full scale of 1 mA
+is split into 255 PMOS unit sources of I_u = 3.922 uA. The upper four bits of the code turn on unary
+cells of 16 units each, and the lower four bits drive binary cells of 8, 4, 2 and 1 units. Each cell
+steers its current into OUTP or OUTN, and each output has a 250 ohm rppd load to VSS, so one LSB is
+1.96 mV differential. There is no trim and no calibration, so the matching of the unit sources carries
+the linearity. The error budget gives the reason for every size, and this page explains how the
+pieces fit together.
+
+## Signal path
+
+```
+ D7..D0 ─┐  ┌──────────────────────┐ q[7:4] ┌──────────────┐ T14..T0 ─┐
+ CLK ────┼─►│ finstep_logic        │───────►│ thermo_decoder│──────────┤
+ RST_N ──┘  │ register, reset 0x80 │ q[3:0]                 B3..B0 ───┤
+            └──────────────────────┘─────────────────────────────────►┤
+ CLK ─► clock buffer ─► 19 latch_driver (capture on falling CLK) ◄─────┘
+                               │ GP18..GP0, GN18..GN0
+ ┌ dac_array ──────────────────▼───────────────────────────────────────────┐
+ │ IREF ─► bias_mirror ─► VBP, VBC ─► cs_array ─► 19 sw_pair ─► OUTP, OUTN ─► rload │
+ └─────────────────────────────────────────────────────────────────────────┘
+```
+
+The register and the decoder are SystemVerilog, synthesised by Yosys to the kit's standard cells and
+simulated in ngspice as those cells. Every analog leaf cell is an xschem schematic, and the levels above
+(dac_array, dac_core, finstep) are hand-written SPICE in spice/. The current-source array is also drawn
+in Magic (layout/cs_array.tcl), and the whole DAC is simulated with our own extraction of that drawing
+in place of the array's schematic.
+
+## Segment map
+
+Cells are numbered 18 to 0. Cells 18 to 4 are the unary cells T14 to T0, and cells 3 to 0 are the
+binary cells B3 to B0. Unary cell t turns on when code/16 > t, so T is the thermometer code of the
+upper nibble, and binary cell b carries bit b of the code.
+
+| cells | units each | driven by | cs_array port |
+|---|---|---|---|
+| 18..4 | 16 | T14..T0, thermometer of code[7:4] | C14..C0 |
+| 3 | 8 | B3 = code[3] | CB3 |
+| 2 | 4 | B2 = code[2] | CB2 |
+| 1 | 2 | B1 = code[1] | CB1 |
+| 0 | 1 | B0 = code[0] | CB0 |
+
+So 15 x 16 + 8 + 4 + 2 + 1 = 255 units. Each latch driver drives GPk = not bit and GNk = bit, and a PMOS
+switch conducts with its gate low, so GPk low steers cell k to OUTP. Code 255 puts the whole 1 mA into
+OUTP.
+
+In the drawn array the 255 units and one dummy site fill a 16 x 16 grid inside a ring of dummy units.
+Every unary cell has four units in each quadrant, placed point-symmetric about the centre, so its
+centroid lies on the centre and linear gradients cancel in every cell. The binary cells and the dummy
+site take the central 4 x 4 sites. The map is a table in layout/cs_array.tcl, which checks every cell's
+unit count and every unary centroid before it draws. Every site has its own n-well tie, so every unit
+sees the same neighbours. Each unit's drain runs up a Metal3 track of its column to its cell's bus
+above the array, where the cell's cascode sits.
+
+## Timing
+
+The clock period is T = 10 ns. For symbol j:
+
+| event | time |
+|---|---|
+| D7..D0 change (as the benches drive them) | jT - T/2 |
+| register captures D, rising CLK | jT |
+| T14..T0 and B3..B0 settle, combinationally | within about 5 ns |
+| latch drivers capture, falling CLK | jT + T/2 |
+| switch gates cross and the output steps | jT + T/2 + t_ld |
+
+t_ld is the clock buffer and the latch driver, about 0.24 ns at tt (error budget, Timing). The output
+follows D by one period from the D edge. The decoder's settling and the register's hold both have about
+half a period. RST_N low sets the register to 0x80 asynchronously, and its release passes a two-flop
+synchroniser, so the register captures D first at the third rising edge after RST_N rises.
+
+The latch driver is a master-slave latch. Its slave is a pair of clocked inverters whose pull-ups act on
+CLK and whose pull-downs act one inverter later, so the gate of the switch that turns on falls before
+the other gate rises, and the two cross near 0.4 VDDD. This lowered crossing bounds the excursion of the
+cell's common-source node (error budget, Switch node).
+
+## Blocks and ports
+
+| block | source | ports, in order |
+|---|---|---|
+| finstep | spice/finstep.spice | VDDA VDDD VSS CLK RST_N D7..D0 IREF OUTP OUTN |
+| finstep_logic | rtl/finstep_logic.sv, rtl/thermo_decoder.sv | VDDD VSS CLK RST_N D7..D0 T14..T0 B3..B0 |
+| dac_core | spice/dac_core.spice | VDDA VDDD VSS CLK T14..T0 B3..B0 IREF OUTP OUTN |
+| dac_array | spice/dac_array.spice | VDDA VSS GP18..GP0 GN18..GN0 IREF OUTP OUTN |
+| latch_driver | xschem/latch_driver.sch | VDDD VSS CLK D GP GN |
+| sw_pair | xschem/sw_pair.sch, parameter wt | VDDA CS GP GN OUTP OUTN |
+| cs_array | xschem/cs_array.sch, layout/cs_array.tcl | VDDA VBP VBC C14..C0 CB3..CB0 |
+| bias_mirror | xschem/bias_mirror.sch | VDDA VSS IREF VBP VBC |
+| rload | xschem/rload.sch | OUTP OUTN VSS |
+
+dac_core is dac_array with the 19 latch drivers and the clock buffer (the kit's sg13g2_buf_16), which
+alone drives the latch clock net, so the cell-to-cell skew comes from that net only. dac_array has no
+clocked part, so the DC benches drive its gates from ideal sources (design review R1). VDDA feeds the
+array, the bias and the switches, and VDDD the logic, the clock buffer and the latch drivers. IREF is
+31.37 uA (8 units) drawn from bias_mirror to VSS.
+
+The binary cells' gate lines carry dummy PMOS gates of half the switch width that they lack. A binary
+cell's current follows its gate later than a unary cell's, because its common-source node is heavy for
+its current, so the lighter load lets the binary gates lead a little and lowers the glitch (error
+budget, Glitch). dac_array holds the estimated wire of the parts that are
+not drawn: 60 fF on each output bus, 10 fF on each gate line and 5 fF on each common-source node for
+the wire from the drawn array's drain bar to its switch pair. The bias lines need no estimate any more,
+because the extraction carries VBP and VBC across the array.
+
+## Budgets
+
+The error budget holds the hand analysis and the measured figures. The targets are:
+
+| item | target | limit of the specification |
+|---|---|---|
+| unit matching | sigma(I_u)/I_u at most 1.0 % (never above 1.5 %) | INL 0.8 LSB, DNL 0.5 LSB, worst of 30 seeds |
+| output impedance | Z_u at least 0.7 Mohm per unit at fs/3, output at 279 mV | own row |
+| headroom | VDDA can fall, or the output rise, 50 mV before full scale moves 0.1 LSB | own row |
+| switch node | common-source excursion at most 30 mV | own row |
+| skew | at most 20 ps at the switch gates | own row |
+| glitch | net impulse at most 1 pV s | own row |
+| bias lines | kickback at most 0.1 LSB | |
+| offset b | 0.15 LSB RMS, 0.5 LSB pp | 1 LSB pp |
+| bandwidth | output pole at least 250 MHz at ss_hot (at most 0.27 pF besides the 2 pF) | 150 MHz |
+| SDR | 46 dB at tt, 43 dB at every corner (error 0.35 LSB RMS) | 40 dB |
+| power | 2.5 mW at tt | 3.5 mW |
+| noise | mid-code 0.1 LSB RMS to fs/2 (an estimate) | |
+| numerics | 0.03 LSB RMS against the next tighter rung | |
+| run time | one wideband process 25 min, CI 30 min and 180 CPU-minutes | |
+
+The SDR error splits as static 0.1, b 0.15, dynamic 0.3 and numerics 0.03 LSB RMS, against a signal
+of 73.9 LSB RMS.
+
+## Characterisation
+
+We characterise the DAC with random codes, sampled on a fixed grid and fitted by least squares, as
+in A New Technique for Characterization of Digital-to-Analog Converters in High-Speed Systems
+(sections 3 and 4). The Python package finstep/ holds every step. Its commands exit 0 with their
+figures, 1 when a simulation fails and 2 for bad input (a missing file, a refused record, a fit that
+refuses), never with a figure. Every LSB figure uses the nominal 1.96 mV, not the measured gain.
+
+### Stimulus and records
+
+finstep.codes writes the stimulus (committed in stimulus/). Reset is released at the falling edge
+2.5 T, 10 preamble symbols at 0x80 follow, then the 200 codes of the sequence and a tail of 8 symbols at
+0x80. Sequences A and B are 200 uniform codes each from PCG64 with fixed seeds, with the worst-case picks
+0-255, 127-128, 15-16 and 239-240 placed in both directions. A breakpoint source with a corner every
+T/20 makes ngspice compute a point at every sample instant, so samples are read, never interpolated.
+
+finstep.wave reads ngspice wrdata records (`set wr_singlescale`, `set wr_vecnames`). It refuses a
+record that is garbled (another number of columns, a word that is not a plain number, nan or inf),
+non-uniform (time that does not increase, or a T/20 instant with no point within 10 fs) or short (its
+last time before the end of the tail). `python3 -m finstep.wave FILE [--end-ns NS]` checks one record.
+
+### The fit
+
+finstep.fit fits each of the 20 phases k of window j (the samples jT + k T/20, from symbol j's capture
+edge) as its own regression over the symbols:
+
+    y[j, k] = b[k] + sum over m < 6 of h1[m, k] x[j-m] + h2[m, k] P2(x[j-m]) + h3[m, k] P3(x[j-m])
+
+with x = (code - 127.5)/127.5, P2(x) = (3x^2 - 1)/2 and P3(x) = (5x^3 - 3x)/2. These Legendre terms are
+centred for uniform codes, so b is each phase's data-independent mean. That makes 19 unknowns per phase,
+fitted on at least 195 rows, and a phase whose design matrix has a condition number above 100 is
+refused (design review R5). The history x[j-m] comes from the whole applied stream, preamble included,
+but only the rows of the 200 symbols are fitted. The window starts at the capture edge, so everything
+that symbol j causes is causal and no latency constant is needed.
+
+The SDR fit uses one constant and h1 alone, so harmonics, b and every other error count as distortion.
+For the bandwidth we take the step response s, the cumulative polyphase sum of h1, and its T/20
+difference a, which is the response to a pulse of width T/20. |A(f)|/|A(0)| over sinc(f T/20) then
+equals the specification's |H1(f)|/|H1(0)| over sinc(f T) wherever that is defined, and its divisor has
+no null below 2 GHz, so we never divide by the sinc nulls at 100 and 200 MHz (R4). The bandwidth is
+where this ratio first falls 3 dB below 1, found on a 1 MHz grid and refined by root finding.
+
+### Benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| wideband | `python3 -m finstep.wideband`: decks A and B of the whole DAC as two ngspice processes (gear, reltol 1e-3, 500 ps max step, KLU), then the fit | sdr_db, bw_mhz, b_pp_lsb, power_mw, sdr_fresh_err_db, lead-tap and h2, h3, b shares |
+| static | .dc of dac_array over the 256 codes, gates from ideal sources | inl_abs_lsb, dnl_abs_lsb, gain_err_pct, offset_lsb |
+| array | .op of cs_array alone, drains at 125 mV | inl_abs_lsb, dnl_abs_lsb of the drawn array |
+| headroom | .dc of dac_array at codes 0 and 255, VDDA swept down and the outputs pushed up | margin_mv, v_iref |
+| rout | .ac of unary cell 18 steered to a 279 mV source at 33.3 MHz | z_unit_mohm |
+| kit_numbers | unit and switch V_SG, gate capacitances, output capacitance | for the error budget only |
+| switch_node | dac_core for 52 ns with every bit toggling | cs_excursion_mv, skew_ps |
+| glitch | dac_core for 33 symbols, each pick scheduled a, a, b, a | glitch_pvs |
+| latch_driver | one latch driver on the 8u bench pair and one on the project's pair | crossing, delay, excursion, energy, both_off |
+| gates | the logic netlist in ngspice through reset and all 256 codes | mismatches, power_mw, energy_pj |
+| logic | `bash scripts/logic_tb.sh`: the RTL testbench in Icarus | failures |
+
+The wideband decks start every latch driver in the state of the reset code by .ic on its slave nodes,
+because a transient's operating point leaves the latches metastable and the first capture then kicks
+the bias lines. The command checks that every .ic node exists in the netlist that runs. By hand it runs
+as `python3 -m finstep.wideband --corner tt --dir DIR` (a header from $PDK_ROOT and the cells from
+build/xschem), `--accuracy-check` reruns with a tenth of the reltol and half the max step, and
+`--post WAVE_A WAVE_B --vdd V --vddd V` fits two records only.
+
+The static post fits the least-squares line to y(code). INL is (y - line)/g and DNL is the step over g
+less one, both in LSB of the fitted gain g. gain_err_pct compares 255 g with the nominal 499.8 mV, and
+offset_lsb is the line at code 127.5 in nominal LSB. A transfer that does not rise has no LSB and exits 1.
+The array post builds the same transfer from the 19 cell currents (the unary cells below code/16 plus
+the binary cells of the lower nibble's bits) and refuses a missing, repeated, unknown or non-positive
+current.
+
+The headroom margin is how far VDDA can fall (margin_vdda_mv), or the on-side output rise
+(margin_out_mv), before the full scale y(255) - y(0) moves by 0.1 LSB from its nominal value, from node
+voltages only. margin_mv is the smaller. The outputs are pushed up by equal currents into OUTP and OUTN.
+
+The rout bench steers the other 18 cells to grounded sinks and gives the cell under test dac_array's
+5 fF on its common-source node. Z_u is 16 times the cell's |V/I|.
+
+kit_numbers gives V_SG of one unit source at I_u with V_SD 0.25 V, V_SG of a unary switch at 16 I_u
+with V_SD 0.3 V, the gate capacitances at 100 MHz, and the capacitance on each output of dac_array at
+code 128 besides the 2 pF, read from its RC pole.
+
+The latch driver bench runs two copies of the driver from their own supplies and clocks, with the same
+D. Copy 1 drives an 8u switch pair (l 0.13u, bulks on VDDA) and copy 2 the project's sw_pair at weight
+16. Each common-source node gets 62.75 uA and 30 fF to VDDA, and each gate line 10 fF. CLK starts high
+and falls at 5 ns + jT with edges like the clock buffer's. D moves 0.3 ns after each rising edge, falls
+for the capture at 35 ns and rises for the one at 45 ns. The bench prints the crossing, the delay from
+CLK to the crossing, the common-source excursion over each period after a transition, the output edges,
+the energy from VDDD, the CLK input capacitance, and for copy 2 the least gate drive of the more-on switch.
+both_off is 1 when that drive falls below v_off_mv, at which one switch carries a tenth of the cell's
+current.
+
+### Logic
+
+The RTL testbench (rtl/tb_finstep_logic.sv) checks the outputs against a reference model written from
+the block's timing, not from the RTL. The outputs are checked 4 ns and 9 ns after every rising edge (the
+second after D has moved) and 0.1 ns after each asynchronous reset. It walks every code up and down,
+every ordered pair of codes (65,536 transitions), resets asserted and released at many phases of the
+cycle, short pulses, and a reset re-asserted while the synchroniser counts. It prints checks and
+failures, and a run with too few checks fails. `bash scripts/logic_tb.sh gates` runs it on the
+synthesised netlist with the kit's Verilog models.
+
+scripts/synth.ys maps the RTL with the typical Liberty (1.20 V, 25 C) and puts constants on tie cells.
+scripts/logic_netlist.py then writes `.subckt finstep_logic` with the block's ports (buses MSB first)
+and each instance's pins in the kit's SPICE order, with VDD and VSS on VDDD and VSS, and lists the kit
+cells used. Yosys' own write_spice cannot serve, because it takes pins from the kit's Verilog (no VDD,
+VSS), writes buses LSB first and writes no .subckt (R6). The writer refuses an unknown cell, a pin left
+open or tied to a constant, an assign it cannot resolve, a net with no driver or two, and a port list
+that is not the block's.
+
+The gates bench holds RST_N low from t = 0 and releases it at 25 ns, a falling edge. The register must
+hold 0x80 through the rising edges at 30 and 40 ns and capture D first at 50 ns. D then counts one code
+a cycle, so the edges from 50 ns to 2600 ns capture every code once, and RST_N falls again at 2612 ns,
+mid-cycle. T and B are compared with the expected code 4.5 ns and 9.5 ns after each rising edge, and a
+bit counts as wrong unless it lies within 10 % of its rail. power_mw is the mean power from VDDD over
+the 256 code cycles. To run it by hand, put `.lib cornerMOSlv.lib mos_tt`, `.include
+sg13g2_stdcell.spice`, `.param vddd=1.2` and `.temp 27` before the deck, with the kit's .spiceinit
+beside it.
+
+The logic also goes through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc,
+`python3 scripts/flow.py`), which synthesises the same RTL again, places and routes it in a 105 um
+square, and repairs timing at the slow and fast Liberty corners together. The script then opens the
+routed database once per corner with only that corner's Liberty loaded, extracts the wiring, reads
+the setup slack at slow and the hold slack at fast with a 5 % derate, and runs the kit's maximal
+KLayout deck on the GDS on one thread. The constraints time T and B against the falling clock edge,
+because that is where the latch drivers capture them. A run fails, with no figure, when the flow stops,
+a report is missing, `check_setup` finds an unconstrained path or a slack is not a finite number. The
+flow's own LVS step fails as installed and is not run.
+
+### Behavioural model
+
+finstep/model.py is the DAC as its equations, with parameters from the model bench's own block runs at
+the corner (finstep/model_runs.py writes and reads them). Each side of the output settles where the
+currents of the cells steered to it meet its load:
+
+    sum_k d_k(c) (1 + e_k) I_k(V_P) = I_L(V_P),    Y(c) = V_P(c) - V_N(c)
+
+I_k(V) and I_L(V) are cubics fitted to a .op of dac_array with each cell steered to OUTP in turn and OUTP
+held from 0 to 0.4 V. e_k is the mean of the cell's unit errors, each drawn from N(0, sigma_u^2) with
+sigma_u^2 = ((g_m/I) A_VT)^2 / WL + A_beta^2 / WL + (dW/W)^2 + (dL/L)^2, the kit's lv PMOS coefficients
+read from its mismatch library and g_m/I from copies of one unit at the array's bias. On the T/20 grid
+the output adds each transition's share for every cell class (unary, B3..B0) and direction through the
+class's normalised step response, plus the periodic offset b:
+
+    y[j, r] = Y(c_j) + b[r] + sum_m sum_q A_q[j - m] (g_q[m, r] - 1)
+
+The step responses come from dac_core transients without the logic, at three base codes (a switching
+cell's common-source node steps by an amount that depends on which output is high) and with 8 and 15
+unary cells switching together. A .noise run at mid-code (Sparse solver) gives the noise estimate, and
+the bench fails unless each load resistor makes its thermal noise. The transistors' run of the fresh
+sequence C (seed 20250103, 200 codes with the worst-case picks) is simulated beside the calibration and
+never used to build the model. sdr_err_db compares the model's SDR of C with the transistors', both from
+finstep.fit.linear. The model then gives the coherent SFDR (bin 1367 of 4,096, near fs/3, worst of 30
+fixed draws of the unit errors) and the INL and DNL yield over 10,000 draws. The bench model_static
+(`python3 -m finstep.model --static`) is the .op part and the yield alone and takes seconds, so the
+planted fault swap_binary_ports (CB2 and CB1 swapped on dac_array's array line) reruns quickly.
+
+### Extraction
+
+The whole DAC simulates our own C-only extraction of the drawn array (design review D1). `make extract`
+runs Magic with parallel devices merged (scripts/extract_array.tcl), and scripts/extract_array.py then
+drops the shorted dummies, ties Magic's substrate node to ground, divides a merged device's junction
+areas and perimeters by its m, checks the name and port order against the schematic, and prints the
+device counts. The result keeps the schematic's 38 devices, where signoff's own extraction has one
+device per gate region. scripts/check_extracted.py confirms that every whole-DAC run simulated it.
+
+### Longer runs
+
+`make numerics` runs the wideband bench at tt and ss_hot and then `python3 -m finstep.ladder` on a
+60-symbol slice of sequence A at three rungs of reltol and max step. `make array-rc` runs the array
+bench at tt without mismatch on signoff's R-and-C extraction and on the C-only one, and prints the
+spread of the units' V_SG (budget 100 uV, exit 1 above it), the part common to every unit, the spread of
+VBP, and the change of each cell's current and of the INL. `python3 scripts/array_drop.py` is the same
+drop by hand. `make crossings` runs each block's shortest bench at seven crossed corners. Their results
+are in the error budget.
