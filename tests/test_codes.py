@@ -38,7 +38,7 @@ def test_sequences_differ_and_are_uniform_codes():
     assert a.min() >= 0 and a.max() <= 255 and len(set(a.tolist())) > 100
 
 
-@pytest.mark.parametrize("name", ["a", "b"])
+@pytest.mark.parametrize("name", ["a", "b", "c"])
 def test_committed_stimulus_is_what_the_generator_writes(name):
     """R3: the stimulus is committed with its generator and the code of every symbol applied."""
     path = ROOT / "stimulus" / f"sequence_{name}.txt"
@@ -48,10 +48,10 @@ def test_committed_stimulus_is_what_the_generator_writes(name):
     assert np.array_equal(codes.read_stimulus(path), codes.applied(name)[0])
 
 
-def test_codes_command_writes_both_files(tmp_path):
+def test_codes_command_writes_every_file(tmp_path):
     done = run(["finstep.codes", "--write", str(tmp_path)])
     assert done.returncode == 0, done.stderr
-    for name in "ab":
+    for name in "abc":
         assert (tmp_path / f"sequence_{name}.txt").read_text() == codes.stimulus_text(name)
 
 
