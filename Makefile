@@ -12,7 +12,7 @@
 # make flow          the logic through the stock OpenROAD flow: slack at the slow and fast corners, DRC
 # make model         the behavioural model bench at ss_cold and ss_hot
 
-CELLS := latch_driver sw_pair cs_array bias_mirror rload
+CELLS := latch_driver sw_pair cs_array bias_mirror rload vddl_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

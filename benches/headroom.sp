@@ -1,6 +1,7 @@
 * headroom: how far VDDA can fall, or the outputs rise, before full scale moves 0.1 LSB (design review R8)
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vddd}
 Iref IREF 0 31.37u
 Vcode code 0 0
 Iup 0 up 0
@@ -63,7 +64,7 @@ Bgp1 GP1 0 V = {vddd}*(1 - v(d1))
 Bgn1 GN1 0 V = {vddd}*v(d1)
 Bgp0 GP0 0 V = {vddd}*(1 - v(d0))
 Bgn0 GN0 0 V = {vddd}*v(d0)
-Xdac VDDA 0 GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN dac_array
+Xdac VDDA VDDD 0 GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN VDDL dac_array
 .control
 op
 let v_iref = v(IREF)

@@ -1,6 +1,7 @@
 * kit_numbers: the kit's figures that the error budget uses, at one corner
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vddd}
 Vh H 0 {vddd}
 * unit source, gate swept by the control block
 Vgu gu 0 0
@@ -22,7 +23,7 @@ Xmcu cdu cgu VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 m=1
 * the array at code 128 (cells 18..11 to OUTP), an AC current into OUTP
 Iref IREF 0 31.37u
 Iac 0 OUTP dc 0 ac 1
-Xdac VDDA 0 0 0 0 0 0 0 0 0 H H H H H H H H H H H H H H H H H H H 0 0 0 0 0 0 0 0 0 0 0 IREF OUTP OUTN dac_array
+Xdac VDDA VDDD 0 0 0 0 0 0 0 0 0 H H H H H H H H H H H H H H H H H H H 0 0 0 0 0 0 0 0 0 0 0 IREF OUTP OUTN VDDL dac_array
 .control
 op
 let vdd0 = v(VDDA)

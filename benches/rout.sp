@@ -1,11 +1,13 @@
 * rout: output impedance of one unary cell at fs/3, with its on-side output at 279 mV (design review R10)
 Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vddd}
 Vgh VGH 0 {vddd}
 Iref IREF 0 31.37u
 Vtest TEST 0 dc 0.279 ac 1
 Vsinkp SINKP 0 0
 Vsinkn SINKN 0 0
-Xbias VDDA 0 IREF VBP VBC bias_mirror
+Xbias VDDA 0 IREF VBP VBC IBIAS bias_mirror
+Xvddl VDDD 0 IBIAS VDDL vddl_gen
 Xarr VDDA VBP VBC CS18 CS17 CS16 CS15 CS14 CS13 CS12 CS11 CS10 CS9 CS8 CS7 CS6 CS5 CS4 CS3 CS2 CS1 CS0 cs_array
 Xsw18 VDDA CS18 0 VGH TEST SINKN sw_pair wt=16
 Cw_cs18 CS18 0 5f

@@ -1,6 +1,7 @@
 * static: the 256-code DC transfer of dac_array, gates driven from ideal sources (design review R1)
 .include ../spice/dac_array.spice
 Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vddd}
 Iref IREF 0 31.37u
 Vcode code 0 0
 Bd18 d18 0 V = u(floor(v(code)/16 + 0.001) - 14 - 0.5)
@@ -60,7 +61,7 @@ Bgp1 GP1 0 V = {vddd}*(1 - v(d1))
 Bgn1 GN1 0 V = {vddd}*v(d1)
 Bgp0 GP0 0 V = {vddd}*(1 - v(d0))
 Bgn0 GN0 0 V = {vddd}*v(d0)
-Xdac VDDA 0 GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN dac_array
+Xdac VDDA VDDD 0 GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN VDDL dac_array
 .control
 dc Vcode 0 255 1
 let y = v(OUTP) - v(OUTN)

@@ -106,7 +106,8 @@ def _gate_sources(code, vddd):
 def _dac_array_instance():
     gp = " ".join(f"GP{cell}" for cell in range(CELLS - 1, -1, -1))
     gn = " ".join(f"GN{cell}" for cell in range(CELLS - 1, -1, -1))
-    return f"XDUT VDDA 0 {gp} {gn} IREF OUTP OUTN dac_array"
+    # vddl_gen runs from VDDA here: these decks have no VDDD source, and vddd equals vdd at every corner
+    return f"XDUT VDDA VDDA 0 {gp} {gn} IREF OUTP OUTN VDDL dac_array"
 
 
 def _head(title, header, netlist, files):

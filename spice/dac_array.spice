@@ -1,6 +1,8 @@
 * dac_array: bias, sources, switches and loads with no clocked part (design review R1)
-.subckt dac_array VDDA VSS GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN
-Xbias VDDA VSS IREF VBP VBC bias_mirror
+.subckt dac_array VDDA VDDD VSS GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 IREF OUTP OUTN VDDL
+Xbias VDDA VSS IREF VBP VBC IBIAS bias_mirror
+* the drivers' low rail; its decoupling sits in each latch_driver
+Xvddl VDDD VSS IBIAS VDDL vddl_gen
 Xarray VDDA VBP VBC CS18 CS17 CS16 CS15 CS14 CS13 CS12 CS11 CS10 CS9 CS8 CS7 CS6 CS5 CS4 CS3 CS2 CS1 CS0 cs_array
 * cs_array ports C14..C0 are cells 18..4 (CS18..CS4), CB3..CB0 are cells 3..0
 Xload OUTP OUTN VSS rload

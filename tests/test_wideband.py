@@ -157,7 +157,7 @@ def test_failed_operating_point_and_errors_recognised_in_a_log():
 # A stand-in for the latch driver's xschem netlist with the nets that latch_start names: the test reads the
 # project's own SPICE levels and needs no build.
 STUB_CELLS = """* stand-in cells for the latch start check
-.subckt latch_driver VDDD VSS CLK D GP GN
+.subckt latch_driver VDDD VDDL VSS CLK D GP GN
 R1 X Y 1k
 .ends latch_driver
 """
@@ -201,7 +201,7 @@ def test_latch_start_on_a_renamed_instance_exits_2(tmp_path):
 
 def test_latch_start_on_a_missing_net_fails(tmp_path):
     deck = tmp_path / "a.sp"
-    deck.write_text(STUB_CELLS.replace("R1 X Y", "R1 XX Y") + "XDUT a b c d e f latch_driver\n.ic v(xdut.x)=1\n.end\n")
+    deck.write_text(STUB_CELLS.replace("R1 X Y", "R1 XX Y") + "XDUT a b c d e f g latch_driver\n.ic v(xdut.x)=1\n.end\n")
     with pytest.raises(wideband.BenchError, match="no net x in subckt latch_driver"):
         wideband.check_start(deck)
 

@@ -39,3 +39,15 @@ C {iopin.sym} -380 -100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -80 0 0 {name=p3 lab=IREF}
 C {iopin.sym} -380 -60 0 0 {name=p4 lab=VBP}
 C {iopin.sym} -380 -40 0 0 {name=p5 lab=VBC}
+C {iopin.sym} -380 -20 0 0 {name=p6 lab=IBIAS}
+T {M3, M4: the IBIAS branch for vddl_gen, two units (7.84 uA) at the array's densities (M3 as M1, M4 as M2, 4u of cascode a unit), so it adds only gate load to VBP and VBC.} -400 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=2u w=8u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l17 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 -30 0 0 {name=l18 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 620 30 0 0 {name=l19 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 620 0 0 0 {name=l20 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M4 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 620 170 0 0 {name=l22 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 620 230 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=VDDA}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDDD}
+C {iopin.sym} -200 -600 0 0 {name=p7 lab=VDDL}
 C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -520 0 0 {name=p3 lab=CLK}
 C {iopin.sym} -300 -480 0 0 {name=p4 lab=D}
@@ -12,12 +13,12 @@ C {iopin.sym} -300 -440 0 0 {name=p5 lab=GP}
 C {iopin.sym} -300 -400 0 0 {name=p6 lab=GN}
 T {latch_driver: master-slave latch and switch driver of one Finstep cell.} -300 -900 0 0 0.25 0.25 {}
 T {Captures D at the falling edge of CLK: the master (M1-M8) is transparent while CLK is high, the slave (M11-M22) while CLK is low.} -300 -870 0 0 0.25 0.25 {}
-T {Outputs GP = not D, GN = D, full swing 0..VDDD, each into the gate of one PMOS switch (ON when low).} -300 -840 0 0 0.25 0.25 {}
-T {Lowered crossing: at the falling edge the slave pull-ups (clocked by CLK) act before the pull-downs (clocked by CLKB, one inverter later),} -300 -810 0 0 0.25 0.25 {}
-T {so the output that falls (switch turning on) leads the output that rises (switch turning off); GP and GN cross near 0.4 VDDD (tt).} -300 -780 0 0 0.25 0.25 {}
+T {Outputs GP = not D, GN = D, low swing VSS..VDDL, each into the gate of one PMOS switch (ON when low). With VDDL at 0 V both gates sit at 0 V: both switches on.} -300 -840 0 0 0.25 0.25 {}
+T {Output stage: NMOS pull-downs to VSS and NMOS pull-ups from VDDL, each a series pair of one slave node and the inverse of the other,} -300 -810 0 0 0.25 0.25 {}
+T {so a node's pull-up and pull-down never conduct together (no VDDL-to-VSS path); the pull-ups wait for a slow inverter, so the gate of the switch turning on falls first.} -300 -780 0 0 0.25 0.25 {}
 T {A bench starts with CLK high, so that the master follows D and the first falling edge defines the outputs.} -300 -750 0 0 0.25 0.25 {}
-T {Junction areas: the kit symbols emit no as/ad/ps/pd; the kit subcircuit then computes them from w and ng (its defaults, used knowingly).} -300 -720 0 0 0.25 0.25 {}
-T {All devices sg13_lv, bulks at VDDD (PMOS) and VSS (NMOS). 26 devices.} -300 -690 0 0 0.25 0.25 {}
+T {Junction areas: the kit symbols emit no as/ad/ps/pd; the kit subcircuit then computes them from w and ng (its defaults, used knowingly). C1 decouples VDDL at the driver.} -300 -720 0 0 0.25 0.25 {}
+T {All devices sg13_lv, bulks at VDDD (PMOS) and VSS (NMOS). 38 devices and one MIM.} -300 -690 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l_120_-430 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 120 -370 0 1 {name=l_120_-370 sig_type=std_logic lab=HM}
@@ -135,24 +136,91 @@ C {lab_pin.sym} 720 450 0 1 {name=l_720_450 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 720 510 0 1 {name=l_720_510 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 480 0 1 {name=l_720_480 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 480 0 0 {name=l_680_480 sig_type=std_logic lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=M23 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=M23 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=l_120_670 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 120 730 0 1 {name=l_120_730 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 120 730 0 1 {name=l_120_730 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 120 700 0 1 {name=l_120_700 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 80 700 0 0 {name=l_80_700 sig_type=std_logic lab=X}
-T {M23-M26: output inverters GP = not X, GN = not Y, each into one switch gate of 12.8u (dac_array) and 10 fF of wire. NMOS 3.5u pulls the gate of the switch turning on low first (44 ps, tt, 10-90 %); PMOS 2.75u lifts the other in 64 ps, so the crossing lands at about 0.4 VDDD. The PMOS sets the overlap of the pair: in the dac_core transient at tt, PMOS 2u / 2.5u / 2.75u / 3u moved the common-source node by 44 / 19 / 22 / 25 mV, and 2.75u had the least worst corner (32 mV at ss_hot, with the former 16u switch)} 1720 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M24 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 670 0 1 {name=l_320_670 sig_type=std_logic lab=GP}
+T {M23-M26: fast inverters XB = not X, YB = not Y, 1.4u/0.7u: the late input of each pull-down pair, one gate after the slave} 1720 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M24 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 1 {name=l_320_670 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 320 730 0 1 {name=l_320_730 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 700 0 1 {name=l_320_700 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 700 0 0 {name=l_280_700 sig_type=std_logic lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M25 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M25 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l_520_670 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 520 730 0 1 {name=l_520_730 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 520 730 0 1 {name=l_520_730 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 520 700 0 1 {name=l_520_700 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 480 700 0 0 {name=l_480_700 sig_type=std_logic lab=Y}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=M26 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 670 0 1 {name=l_720_670 sig_type=std_logic lab=GN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=M26 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 670 0 1 {name=l_720_670 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 720 730 0 1 {name=l_720_730 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 700 0 1 {name=l_720_700 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 700 0 0 {name=l_680_700 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=M35 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 670 0 1 {name=l_920_670 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 920 730 0 1 {name=l_920_730 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 920 700 0 1 {name=l_920_700 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 880 700 0 0 {name=l_880_700 sig_type=std_logic lab=X}
+T {M35-M38: slow inverters XS, YS, PMOS 0.3u/0.4u: the late input of each pull-up pair, so the rising gate starts about 40 ps after the falling one (crossing 50-65 mV at the four corners, latch bench); l 0.3u put it at 25 mV and left both switches on long enough to pull the common-source node down 40 mV} 1720 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 1 {name=l_1120_670 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1120 730 0 1 {name=l_1120_730 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 700 0 1 {name=l_1120_700 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 700 0 0 {name=l_1080_700 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=M37 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 1 {name=l_1320_670 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1320 730 0 1 {name=l_1320_730 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 1320 700 0 1 {name=l_1320_700 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1280 700 0 0 {name=l_1280_700 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 1 {name=l_1520_670 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 1520 730 0 1 {name=l_1520_730 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 700 0 1 {name=l_1520_700 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 700 0 0 {name=l_1480_700 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 920 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 890 0 1 {name=l_120_890 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 120 950 0 1 {name=l_120_950 sig_type=std_logic lab=PD1}
+C {lab_pin.sym} 120 920 0 1 {name=l_120_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 920 0 0 {name=l_80_920 sig_type=std_logic lab=X}
+T {M27-M34: output pairs, all NMOS 3u. GP falls through M27 (X) and M28 (YB), rises from VDDL through M29 (XS) and M30 (Y); GN likewise with X and Y swapped. A pull-up holds Y where its pull-down holds YB (or X and XB), so the two never conduct together.} 1720 880 0 0 0.2 0.2 {}
+T {The devices next to GP and GN take X and Y, which move in opposite senses at once, so their overlap kicks cancel on the output; with XB and YB there the held gate kicked 56 mV and the common-source node 35 mV. 3u pull-downs fall in about 30 ps; 2u pull-ups rose too slowly and 4u ones put the crossing near 90 mV.} 1720 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 920 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 890 0 1 {name=l_320_890 sig_type=std_logic lab=PD1}
+C {lab_pin.sym} 320 950 0 1 {name=l_320_950 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 920 0 1 {name=l_320_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 920 0 0 {name=l_280_920 sig_type=std_logic lab=YB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=M29 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 890 0 1 {name=l_520_890 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 520 950 0 1 {name=l_520_950 sig_type=std_logic lab=PU1}
+C {lab_pin.sym} 520 920 0 1 {name=l_520_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 920 0 0 {name=l_480_920 sig_type=std_logic lab=XS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 920 0 0 {name=M30 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 890 0 1 {name=l_720_890 sig_type=std_logic lab=PU1}
+C {lab_pin.sym} 720 950 0 1 {name=l_720_950 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 720 920 0 1 {name=l_720_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 920 0 0 {name=l_680_920 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 920 0 0 {name=M31 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 890 0 1 {name=l_920_890 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 920 950 0 1 {name=l_920_950 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 920 920 0 1 {name=l_920_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 920 0 0 {name=l_880_920 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 920 0 0 {name=M32 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 890 0 1 {name=l_1120_890 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 1120 950 0 1 {name=l_1120_950 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 920 0 1 {name=l_1120_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 920 0 0 {name=l_1080_920 sig_type=std_logic lab=XB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 920 0 0 {name=M33 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 890 0 1 {name=l_1320_890 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 1320 950 0 1 {name=l_1320_950 sig_type=std_logic lab=NU1}
+C {lab_pin.sym} 1320 920 0 1 {name=l_1320_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 920 0 0 {name=l_1280_920 sig_type=std_logic lab=YS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 920 0 0 {name=M34 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 890 0 1 {name=l_1520_890 sig_type=std_logic lab=NU1}
+C {lab_pin.sym} 1520 950 0 1 {name=l_1520_950 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1520 920 0 1 {name=l_1520_920 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 920 0 0 {name=l_1480_920 sig_type=std_logic lab=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1140 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1110 0 1 {name=l_100_1110 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 100 1170 0 1 {name=l_100_1170 sig_type=std_logic lab=VSS}
+T {C1: VDDL decoupling at the driver, 25u x 25u cmim (0.92 pF, 17.5 pF for 19 drivers): one event draws about 15 fC per driver from VDDL (latch bench), so all 19 toggling in one period droop VDDL by about 16 mV} 1720 1110 0 0 0.2 0.2 {}
