@@ -140,8 +140,10 @@ meas tran gp54 find v(gp) at=54.5n
 meas tran gn54 find v(gn) at=54.5n
 meas tran gp69 find v(gp) at=69.5n
 meas tran gn69 find v(gn) at=69.5n
-meas tran vl1 find v(vddl) at=1n
-meas tran leak1 find i(VFOD) at=1n
+* VDDL and the off switch's leak in the held state before event 3 (before the first edge the slave is
+* still unresolved and loads VDDL)
+meas tran vl1 find v(vddl) at=34.7n
+meas tran leak1 find i(VFOD) at=34.7n
 let missing = 0
 foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 mx3 mn3 mx4 mn4 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold vs dmin voff gp44 gn44 gp54 gn54 gp69 gn69 gph gnh vlh vlmin3 vlmin4 ql3 ql4 qs3 qs4 qg3 qg4 qgen vl1 leak1
   if $m < -1e29

@@ -1,4 +1,4 @@
-* switch_node: dac_core with every T/B bit toggling each period, common-source nodes and gate skew
+* switch_node: dac_core with every T/B bit toggling each period, common-source nodes, gate skew and VDDL
 .include ../spice/dac_array.spice
 .include ../spice/dac_core.spice
 
@@ -75,7 +75,7 @@ Xcore vdda vddd 0 clk t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1
 + v(xcore.xarray.cs13) v(xcore.xarray.cs12) v(xcore.xarray.cs11) v(xcore.xarray.cs10)
 + v(xcore.xarray.cs9) v(xcore.xarray.cs8) v(xcore.xarray.cs7) v(xcore.xarray.cs6)
 + v(xcore.xarray.cs5) v(xcore.xarray.cs4) v(xcore.xarray.cs3) v(xcore.xarray.cs2)
-+ v(xcore.xarray.cs1) v(xcore.xarray.cs0)
++ v(xcore.xarray.cs1) v(xcore.xarray.cs0) v(xcore.vddl)
 
 .control
 set wr_singlescale
@@ -100,6 +100,6 @@ wrdata switch_node.dat v(clk) v(xcore.clkl) v(outp) v(outn) v(xcore.gp18) v(xcor
 + v(xcore.xarray.cs14) v(xcore.xarray.cs13) v(xcore.xarray.cs12) v(xcore.xarray.cs11)
 + v(xcore.xarray.cs10) v(xcore.xarray.cs9) v(xcore.xarray.cs8) v(xcore.xarray.cs7)
 + v(xcore.xarray.cs6) v(xcore.xarray.cs5) v(xcore.xarray.cs4) v(xcore.xarray.cs3)
-+ v(xcore.xarray.cs2) v(xcore.xarray.cs1) v(xcore.xarray.cs0)
++ v(xcore.xarray.cs2) v(xcore.xarray.cs1) v(xcore.xarray.cs0) v(xcore.vddl)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Post of the switch_node bench: common-source node excursion and gate skew of dac_core."""
+"""Post of the switch_node bench: common-source node excursion, gate skew and VDDL droop of dac_core."""
 import argparse
 import sys
 
@@ -12,7 +12,7 @@ BINARY = [3, 2, 1, 0]
 CELLS = UNARY + BINARY
 VECTORS = (["v(clk)", "v(xcore.clkl)", "v(outp)", "v(outn)"]
            + [f"v(xcore.gp{cell})" for cell in CELLS] + [f"v(xcore.gn{cell})" for cell in CELLS]
-           + [f"v(xcore.xarray.cs{cell})" for cell in CELLS])
+           + [f"v(xcore.xarray.cs{cell})" for cell in CELLS] + ["v(xcore.vddl)"])
 EDGES = 5            # falling clock edges in the record; the first one only sets the state
 BEFORE = 0.3e-9      # the node's resting value is read this long before each falling edge
 CROSS_WINDOW = 2e-9  # the gates must cross within this time after the edge
@@ -44,7 +44,9 @@ def analyse(time, columns):
         raise SwitchNodeError(f"{len(edges)} falling clock edges in the record, {EDGES} expected")
     output = columns["v(outp)"] - columns["v(outn)"]
 
-    ups, downs, skews, delays, cross_levels = {}, {}, [], [], []
+    rail = columns["v(xcore.vddl)"]
+    idle = float(np.interp(edges[1] - BEFORE, time, rail))
+    ups, downs, skews, delays, cross_levels, event_droops = {}, {}, [], [], [], []
     for number, edge in enumerate(edges):
         bit = number % 2 == 1
         settled = np.interp(edge + SETTLED, time, output)
@@ -58,6 +60,7 @@ def analyse(time, columns):
         start = edge - BEFORE
         stop = min(edge + PERIOD - BEFORE - 0.1e-9, time[-1])
         window = (time >= start) & (time <= stop)
+        event_droops.append(float(np.interp(start, time, rail) - rail[window].min()))
         for cell in CELLS:
             node = columns[f"v(xcore.xarray.cs{cell})"]
             rest = np.interp(start, time, node)
@@ -77,13 +80,18 @@ def analyse(time, columns):
                 cross_levels.append(float(np.interp(found[0], time, columns[f"v(xcore.gp{cell})"])) / supply)
         skews.append(max(instants) - min(instants))
 
-    worst = max(UNARY, key=lambda cell: max(ups[cell], downs[cell]))
+    worst = max(CELLS, key=lambda cell: max(ups[cell], downs[cell]))
+    after = time >= edges[1] - BEFORE
     return {
         "cs_excursion_mv": 1e3 * max(ups[worst], downs[worst]),
-        "cs_up_mv": 1e3 * max(ups[cell] for cell in UNARY),
-        "cs_down_mv": 1e3 * max(downs[cell] for cell in UNARY),
+        "cs_up_mv": 1e3 * max(ups[cell] for cell in CELLS),
+        "cs_down_mv": 1e3 * max(downs[cell] for cell in CELLS),
         "cs_worst_cell": worst,
+        "cs_unary_mv": 1e3 * max(max(ups[cell], downs[cell]) for cell in UNARY),
         "cs_binary_mv": 1e3 * max(max(ups[cell], downs[cell]) for cell in BINARY),
+        "vddl_mv": 1e3 * idle,
+        "vddl_droop_mv": 1e3 * (idle - float(rail[after].min())),
+        "vddl_event_droop_mv": 1e3 * max(event_droops),
         "skew_ps": 1e12 * max(skews),
         "gate_delay_ps": 1e12 * float(np.mean(delays)),
         "cross_frac": max(cross_levels),

@@ -1,4 +1,4 @@
-"""Switch-node post: known excursion and skew, worst cell in both orders, refused records."""
+"""Switch-node post: known excursion, skew and VDDL droop, worst cell and event in both orders, refused records."""
 import numpy as np
 import pytest
 
@@ -14,10 +14,11 @@ def ramp(time, start, width, low, high):
     return low + (high - low) * np.clip((time - start) / width, 0, 1)
 
 
-def synthetic(bumps=None, late=None, output_scale=1.0):
+def synthetic(bumps=None, late=None, output_scale=1.0, dips=None):
     """Columns of a switch_node record: every cell captures 0, 1, 0, 1, 0 at the five falling edges.
     bumps: {cell: (rise_v, fall_v)} on the common-source node after the edge at 25 ns.
-    late: {cell: seconds} added to that cell's gate crossings."""
+    late: {cell: seconds} added to that cell's gate crossings.
+    dips: {edge index: volts} dips of VDDL 0.3 ns after those edges, from 0.45 V."""
     time = np.arange(int(round(52e-9 / STEP)) + 1) * STEP
     supply = 1.2
     clock = np.full_like(time, supply)
@@ -42,6 +43,10 @@ def synthetic(bumps=None, late=None, output_scale=1.0):
         node -= fall * np.exp(-0.5 * ((time - 25.2e-9) / 20e-12) ** 2)
         node += rise * np.exp(-0.5 * ((time - 25.35e-9) / 30e-12) ** 2)
         columns[f"v(xcore.xarray.cs{cell})"] = node
+    rail = np.full_like(time, 0.45)
+    for index, depth in (dips or {}).items():
+        rail -= depth * np.exp(-0.5 * ((time - EDGES[index] - 0.3e-9) / 0.1e-9) ** 2)
+    columns["v(xcore.vddl)"] = rail
     return time, columns
 
 
@@ -71,10 +76,29 @@ def test_worst_cell_in_either_order(first, second):
     assert figures_["cs_excursion_mv"] == pytest.approx(26.0, abs=0.3)
 
 
-def test_binary_cells_do_not_set_the_row():
+def test_binary_cells_set_the_row():
     figures_ = sn.analyse(*synthetic(bumps={0: (0.040, 0.0), 9: (0.010, 0.0)}))
-    assert figures_["cs_excursion_mv"] == pytest.approx(10.0, abs=0.3)
+    assert figures_["cs_excursion_mv"] == pytest.approx(40.0, abs=0.3)
+    assert figures_["cs_worst_cell"] == 0
     assert figures_["cs_binary_mv"] == pytest.approx(40.0, abs=0.3)
+    assert figures_["cs_unary_mv"] == pytest.approx(10.0, abs=0.3)
+
+
+@pytest.mark.parametrize("dips", [{2: 0.012, 3: 0.021}, {2: 0.021, 3: 0.012}])
+def test_vddl_droop_worst_event_in_either_order(dips):
+    figures_ = sn.analyse(*synthetic(dips=dips))
+    assert figures_["vddl_mv"] == pytest.approx(450.0, abs=0.1)
+    assert figures_["vddl_droop_mv"] == pytest.approx(21.0, abs=0.2)
+    assert figures_["vddl_event_droop_mv"] == pytest.approx(21.0, abs=0.2)
+
+
+def test_vddl_droop_counts_a_slow_fall():
+    """A rail that sinks 5 mV over the record and dips 10 mV at the last edge reads 15 mV below idle."""
+    time, columns = synthetic(dips={4: 0.010})
+    columns["v(xcore.vddl)"] = columns["v(xcore.vddl)"] - 0.005 * np.clip((time - 15e-9) / 30e-9, 0, 1)
+    figures_ = sn.analyse(time, columns)
+    assert figures_["vddl_droop_mv"] == pytest.approx(15.0, abs=0.3)
+    assert figures_["vddl_event_droop_mv"] == pytest.approx(10.0, abs=0.6)
 
 
 def test_cell_that_does_not_switch_is_refused():

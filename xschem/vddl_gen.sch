@@ -25,7 +25,7 @@ N 20 60 20 270 {lab=PB}
 N 220 30 220 150 {lab=G}
 N 220 150 220 240 {lab=G}
 N 220 240 220 270 {lab=G}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MD l=2u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MD l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 330 0 1 {name=l_220_330 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 300 0 1 {name=l_220_300 sig_type=std_logic lab=VSS}
 N 180 300 160 300 {lab=G}
@@ -63,8 +63,8 @@ N 360 380 360 300 {lab=NB}
 N 360 300 380 300 {lab=NB}
 T {vddl_gen: the low rail of the latch drivers' output stage, made from IBIAS (7.84 uA from bias_mirror).} -400 -420 0 0 0.22 0.22 {}
 T {VDDL = V_GS(MD) - V_GS(MF): MD runs at about 40 times MF's current density, so the difference rises with temperature} -400 -396 0 0 0.22 0.22 {}
-T {(about 1.2 mV/K) as the off-switch floor does (0.9 mV/K), and NMOS process shifts cancel to first order.} -400 -372 0 0 0.22 0.22 {}
-T {MD l=2u w=0.45u at 7.84 uA: sets the level, VDDL 0.35 V at ss_cold, 0.45 V at tt, 0.53 V at ss_hot, 60-80 mV above the floor cold (error budget, VDDL).} -400 -348 0 0 0.22 0.22 {}
+T {(about 1.3 mV/K) as the off-switch floor does (0.9 mV/K), and NMOS process shifts cancel to first order.} -400 -372 0 0 0.22 0.22 {}
+T {MD l=2u w=0.5u at 7.84 uA: sets the level, VDDL 0.35 V at ss_cold, 0.45 V at tt, 0.53 V at ss_hot, 75-90 mV above the floor cold (error budget, VDDL).} -400 -348 0 0 0.22 0.22 {}
 T {MF w=100u l=0.5u: weak inversion at 39 uA, so 30 uA of average load moves VDDL by only 15-22 mV; bulk at VSS, its body effect is part of the level.} -400 -324 0 0 0.22 0.22 {}
 T {MN2 m=20 (39.2 uA): follower bias, more than the 19 drivers' average gate current with every bit toggling (about 28 uA), so MF never cuts off.} -400 -300 0 0 0.22 0.22 {}
 T {MN1, MN3 m=4 and MP1, MP2 m=2: unity mirrors of IBIAS; MN1 at low density keeps IBIAS near 0.3-0.4 V, inside the cascoded branch's range.} -400 -276 0 0 0.22 0.22 {}
