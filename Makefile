@@ -78,14 +78,14 @@ build/layout/cs_array.gds: layout/cs_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cs_array.tcl </dev/null
 	test -s build/layout/cs_array.gds
 
-# The project's own extraction of the array for the whole DAC (design review D1): Magic, C only,
-# parallel devices merged, shorted dummies dropped -> build/extract/cs_array.spice; prints device counts
+# The array for the whole DAC (design review D1, F9): signoff's flat extraction, each cell's fingers merged
+# into the schematic's devices with their junctions summed -> build/extract/cs_array.spice; prints the
+# device count and each cell's common-source and drain-bus capacitance
 extract: build/extract/cs_array.spice
-build/extract/cs_array.spice: build/layout/cs_array.gds build/xschem/cs_array.spice scripts/extract_array.tcl scripts/extract_array.py
+build/extract/cs_array.spice: build/layout/cs_array.gds build/xschem/cs_array.spice scripts/extract_array.py
 	rm -rf build/extract && mkdir -p build/extract
-	cd build/extract && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../scripts/extract_array.tcl </dev/null
 	signoff extract signoff/cs_array.toml cs_array
-	python3 scripts/extract_array.py build/extract/cs_array_magic.spice $@ build/xschem/cs_array.spice build/extracted/cs_array.spice
+	python3 scripts/extract_array.py build/extracted/cs_array.spice $@ build/xschem/cs_array.spice
 
 # The drop on VDDA and VBP across the drawn array, once, by an R-and-C extraction of the array bench at tt
 # (outside CI; budget 100 uV on any unit's V_SG): build/array_rc

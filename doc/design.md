@@ -288,12 +288,23 @@ planted fault swap_binary_ports (CB2 and CB1 swapped on dac_array's array line) 
 
 ### Extraction
 
-The whole DAC simulates our own C-only extraction of the drawn array (design review D1). `make extract`
-runs Magic with parallel devices merged (scripts/extract_array.tcl), and scripts/extract_array.py then
-drops the shorted dummies, ties Magic's substrate node to ground, divides a merged device's junction
-areas and perimeters by its m, checks the name and port order against the schematic, and prints the
-device counts. The result keeps the schematic's 38 devices, where signoff's own extraction has one
-device per gate region. scripts/check_extracted.py confirms that every whole-DAC run simulated it.
+The whole DAC simulates our own merge of the drawn array's extraction (design review D1 and F9).
+`make extract` runs `signoff extract` on the array, which writes Magic's flat C-only netlist with one
+device per gate region (716 devices), and scripts/extract_array.py folds it back into the schematic's 38
+devices: every finger is matched to the schematic device with the same gate, bulk and pair of nets, the
+fingers' junction areas and perimeters are summed onto that device's drain and source and written per
+copy (the kit multiplies them by m), and `pre_layout=0` is given. A unit source stays one instance per
+cell at m = units (w = 8u, ng = 2), so the cell keeps its mismatch statistics in one draw; a cascode
+keeps its drawn finger count (ng = 4 for the unary cells). The 138 shorted dummies are dropped, Magic's
+substrate node becomes ground, and all 351 wiring capacitors are kept (3,197 fF).
+
+The script fails when a merged device has as, ad, ps or pd at zero, because the kit's sg13_lv_pmos then
+ignores all four and uses its own defaults from w and ng. It also fails when the junction area or
+perimeter of any node differs by more than 1 % from the sum in signoff's netlist (nodes on their own
+bulk net, VDDA, carry no junction voltage and are left out). The earlier merge by Magic wrote as = 0 on
+most devices, which gave the common-source nodes 21.76 um2 on 13 cells, 14.27 on C13 and 5.44 on C4
+instead of the drawn 16.96 um2. scripts/check_extracted.py confirms that every whole-DAC run simulated
+the merged netlist.
 
 ### Longer runs
 
