@@ -306,6 +306,22 @@ most devices, which gave the common-source nodes 21.76 um2 on 13 cells, 14.27 on
 instead of the drawn 16.96 um2. scripts/check_extracted.py confirms that every whole-DAC run simulated
 the merged netlist.
 
+Each unary cell's common-source node (the cascode drain) carries 16.96 um2 of junction and 13.12 fF of
+wiring (11.86 fF on C14, 13.15 fF on C0), and its drain bus 55.68 um2 and 125.9 to 168.2 fF (C14 125.9,
+C12 146.9, C13 168.2, the other twelve 138.8 to 144.2), a spread of 42.3 fF. The binary cells' common-source
+nodes carry 8.50, 4.52, 2.56 and 1.48 fF (B3 to B0). With the drawn junctions the dac_core benches read as
+follows, against the earlier merge (both on the extracted array, the other cells schematic):
+
+| corner | glitch, pV s, earlier | glitch, pV s | switch node, mV, earlier | switch node, mV |
+|---|---|---|---|---|
+| tt | 0.720 | 0.681 | 22.16 | 23.14 |
+| ss_cold | 0.812 | 0.767 | 25.61 | 26.49 |
+| ss_hot | 0.848 | 0.805 | 29.10 | 29.86 |
+| ff_cold | 0.638 | 0.602 | 26.21 | 28.30 |
+
+The common-source nodes lost 4.8 um2 of junction on 13 cells, so their excursion grew by up to 2.1 mV and
+leaves 0.14 mV to the 30 mV limit at ss_hot. The worst glitch pick is 15 to 16 at every corner.
+
 ### Longer runs
 
 `make numerics` runs the wideband bench at tt and ss_hot and then `python3 -m finstep.ladder` on a
