@@ -288,12 +288,39 @@ planted fault swap_binary_ports (CB2 and CB1 swapped on dac_array's array line) 
 
 ### Extraction
 
-The whole DAC simulates our own C-only extraction of the drawn array (design review D1). `make extract`
-runs Magic with parallel devices merged (scripts/extract_array.tcl), and scripts/extract_array.py then
-drops the shorted dummies, ties Magic's substrate node to ground, divides a merged device's junction
-areas and perimeters by its m, checks the name and port order against the schematic, and prints the
-device counts. The result keeps the schematic's 38 devices, where signoff's own extraction has one
-device per gate region. scripts/check_extracted.py confirms that every whole-DAC run simulated it.
+The whole DAC simulates our own merge of the drawn array's extraction (design review D1 and F9).
+`make extract` runs `signoff extract` on the array, which writes Magic's flat C-only netlist with one
+device per gate region (716 devices), and scripts/extract_array.py folds it back into the schematic's 38
+devices: every finger is matched to the schematic device with the same gate, bulk and pair of nets, the
+fingers' junction areas and perimeters are summed onto that device's drain and source and written per
+copy (the kit multiplies them by m), and `pre_layout=0` is given. A unit source stays one instance per
+cell at m = units (w = 8u, ng = 2), so the cell keeps its mismatch statistics in one draw; a cascode
+keeps its drawn finger count (ng = 4 for the unary cells). The 138 shorted dummies are dropped, Magic's
+substrate node becomes ground, and all 351 wiring capacitors are kept (3,197 fF).
+
+The script fails when a merged device has as, ad, ps or pd at zero, because the kit's sg13_lv_pmos then
+ignores all four and uses its own defaults from w and ng. It also fails when the junction area or
+perimeter of any node differs by more than 1 % from the sum in signoff's netlist (nodes on their own
+bulk net, VDDA, carry no junction voltage and are left out). The earlier merge by Magic wrote as = 0 on
+most devices, which gave the common-source nodes 21.76 um2 on 13 cells, 14.27 on C13 and 5.44 on C4
+instead of the drawn 16.96 um2. scripts/check_extracted.py confirms that every whole-DAC run simulated
+the merged netlist.
+
+Each unary cell's common-source node (the cascode drain) carries 16.96 um2 of junction and 13.12 fF of
+wiring (11.86 fF on C14, 13.15 fF on C0), and its drain bus 55.68 um2 and 125.9 to 168.2 fF (C14 125.9,
+C12 146.9, C13 168.2, the other twelve 138.8 to 144.2), a spread of 42.3 fF. The binary cells' common-source
+nodes carry 8.50, 4.52, 2.56 and 1.48 fF (B3 to B0). With the drawn junctions the dac_core benches read as
+follows, against the earlier merge (both on the extracted array, the other cells schematic):
+
+| corner | glitch, pV s, earlier | glitch, pV s | switch node, mV, earlier | switch node, mV |
+|---|---|---|---|---|
+| tt | 0.720 | 0.681 | 22.16 | 23.14 |
+| ss_cold | 0.812 | 0.767 | 25.61 | 26.49 |
+| ss_hot | 0.848 | 0.805 | 29.10 | 29.86 |
+| ff_cold | 0.638 | 0.602 | 26.21 | 28.30 |
+
+The common-source nodes lost 4.8 um2 of junction on 13 cells, so their excursion grew by up to 2.1 mV and
+leaves 0.14 mV to the 30 mV limit at ss_hot. The worst glitch pick is 15 to 16 at every corner.
 
 ### Longer runs
 
