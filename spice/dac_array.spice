@@ -26,17 +26,18 @@ Xsw3 VDDA CS3 GP3 GN3 OUTP OUTN sw_pair wt=8
 Xsw2 VDDA CS2 GP2 GN2 OUTP OUTN sw_pair wt=4
 Xsw1 VDDA CS1 GP1 GN1 OUTP OUTN sw_pair wt=2
 Xsw0 VDDA CS0 GP0 GN0 OUTP OUTN sw_pair wt=1
-* dummy gate load of the binary cells, half the missing switch width
-* Half, because a binary cell's current follows its gate later than a unary cell's (its common-source
-* node is heavy for its current), so its gate should lead a little (error budget, glitch).
-XdumP3 VDDA GP3 VDDA VDDA sg13_lv_pmos w=3.2u l=0.18u ng=2 m=1
-XdumN3 VDDA GN3 VDDA VDDA sg13_lv_pmos w=3.2u l=0.18u ng=2 m=1
-XdumP2 VDDA GP2 VDDA VDDA sg13_lv_pmos w=4.8u l=0.18u ng=3 m=1
-XdumN2 VDDA GN2 VDDA VDDA sg13_lv_pmos w=4.8u l=0.18u ng=3 m=1
-XdumP1 VDDA GP1 VDDA VDDA sg13_lv_pmos w=5.6u l=0.18u ng=3 m=1
-XdumN1 VDDA GN1 VDDA VDDA sg13_lv_pmos w=5.6u l=0.18u ng=3 m=1
-XdumP0 VDDA GP0 VDDA VDDA sg13_lv_pmos w=6u l=0.18u ng=3 m=1
-XdumN0 VDDA GN0 VDDA VDDA sg13_lv_pmos w=6u l=0.18u ng=3 m=1
+* dummy gate load of the binary cells, 0.7 of the missing switch width
+* With the low-swing driver, half the width made the binary gates lead too far (16->15 and 239->240 worst,
+* 0.83 pV s at ss_cold) and the full width made them lag (15->16 and 240->239, 0.82); 0.7 balances the
+* two directions (error budget, glitch).
+XdumP3 VDDA GP3 VDDA VDDA sg13_lv_pmos w=4.5u l=0.18u ng=2 m=1
+XdumN3 VDDA GN3 VDDA VDDA sg13_lv_pmos w=4.5u l=0.18u ng=2 m=1
+XdumP2 VDDA GP2 VDDA VDDA sg13_lv_pmos w=6.7u l=0.18u ng=3 m=1
+XdumN2 VDDA GN2 VDDA VDDA sg13_lv_pmos w=6.7u l=0.18u ng=3 m=1
+XdumP1 VDDA GP1 VDDA VDDA sg13_lv_pmos w=7.8u l=0.18u ng=3 m=1
+XdumN1 VDDA GN1 VDDA VDDA sg13_lv_pmos w=7.8u l=0.18u ng=3 m=1
+XdumP0 VDDA GP0 VDDA VDDA sg13_lv_pmos w=8.4u l=0.18u ng=3 m=1
+XdumN0 VDDA GN0 VDDA VDDA sg13_lv_pmos w=8.4u l=0.18u ng=3 m=1
 * estimated wire: output buses 60 fF, gate lines 10 fF, common-source nodes 5 fF to the drawn array
 Cw_outp OUTP VSS 60f
 Cw_outn OUTN VSS 60f
