@@ -9,6 +9,8 @@ Xbias vdda 0 iref vbp vbc ibias bias_mirror
 Xvddl vddg 0 ibias vddl_src vddl_gen
 * the driver's VDDL current is sensed here; its decoupling MIM sits inside the driver
 VSL vddl_src vddl 0
+* average gate current of 19 drivers toggling every period (19 x 16 fC x 100 MHz), from 70 ns on
+ILOAD vddl_src 0 pwl(0 0 70n 0 70.2n 30u)
 
 * clock through 50 ohm, high at t = 0, falling at 5 ns + jT. The 130 ps ramps give about the 105 ps
 * (10-90 %) of the clock buffer in dac_core. Every corner is written out, because a repeating PWL loses
@@ -64,7 +66,7 @@ let vop = bad
 let leak = bad
 let vfloor = bad
 let names = 0
-foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 mx3 mn3 mx4 mn4 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold vs dmin voff gp44 gn44 gp54 gn54 gp69 gn69 gph gnh vlh vlmin3 vlmin4 ql3 ql4 qs3 qs4 qg3 qg4 qgen vl1 leak1
+foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 mx3 mn3 mx4 mn4 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold vs dmin voff gp44 gn44 gp54 gn54 gp69 gn69 gph gnh vlh vlmin3 vlmin4 ql3 ql4 qs3 qs4 qg3 qg4 qgen vl1 leak1 vidle vloaded qclk
   let $m = bad
 end
 * the operating point must converge by itself (no transient fallback)
@@ -74,7 +76,7 @@ if vop < -1e29
   echo "ERROR: the operating point failed"
   quit 1
 end
-tran 1p 70n 0 5p
+tran 1p 90n 0 5p
 meas tran vs find v(vddd) at=1n
 let vh = vs/2
 let v10 = 0.1*vs
@@ -133,6 +135,8 @@ meas tran qs4 integ shoot from=44.7n to=54.7n
 meas tran qtog integ i(VDDD) from=20n to=40n
 meas tran qhold integ i(VDDD) from=50n to=70n
 meas tran qgen integ i(VDDG) from=50n to=70n
+* charge into the CLK input on one rising edge (60 ns): the load this cell puts on the clock buffer
+meas tran qclk integ i(VCLK) from=59.7n to=60.5n
 * logic: GP = not D, GN = D after each capture
 meas tran gp44 find v(gp) at=44.5n
 meas tran gn44 find v(gn) at=44.5n
@@ -143,9 +147,12 @@ meas tran gn69 find v(gn) at=69.5n
 * VDDL and the off switch's leak in the held state before event 3 (before the first edge the slave is
 * still unresolved and loads VDDL)
 meas tran vl1 find v(vddl) at=34.7n
+* VDDL's shift under the average load of every bit toggling
+meas tran vidle find v(vddl) at=69.9n
+meas tran vloaded find v(vddl) at=90n
 meas tran leak1 find i(VFOD) at=34.7n
 let missing = 0
-foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 mx3 mn3 mx4 mn4 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold vs dmin voff gp44 gn44 gp54 gn54 gp69 gn69 gph gnh vlh vlmin3 vlmin4 ql3 ql4 qs3 qs4 qg3 qg4 qgen vl1 leak1
+foreach m tc3 tc4 tx3 tx4 vx3 vx4 cs3 cs4 mx3 mn3 mx4 mn4 tf3a tf3b tr3a tr3b tf4a tf4b tr4a tr4b qtog qhold vs dmin voff gp44 gn44 gp54 gn54 gp69 gn69 gph gnh vlh vlmin3 vlmin4 ql3 ql4 qs3 qs4 qg3 qg4 qgen vl1 leak1 vidle vloaded qclk
   if $m < -1e29
     echo "ERROR: measure $m did not run"
     let missing = missing + 1
@@ -204,6 +211,7 @@ if dmin < voff
   let both_off = 1
 end
 let vddl_mv = vl1*1e3
+let vddl_load_shift_mv = (vidle - vloaded)*1e3
 let vddl_event_droop_mv = max(vlh - vlmin3, vlh - vlmin4)*1e3
 let floor_mv = vfloor*1e3
 let vddl_above_floor_mv = (vl1 - vfloor)*1e3
@@ -215,6 +223,7 @@ let q_driver_fc = q_event_fc - q_gate_fc - q_shoot_fc
 let e_toggle_fj = -qtog*vs/2*1e15
 let e_hold_fj = -qhold*vs/2*1e15
 let i_vddl_gen_ua = -qgen/20e-9*1e6
+let c_clk_ff = -qclk/vs*1e15
 echo "logic_errors = $&errs"
 echo "both_off = $&both_off"
 echo "drive_min_mv = $&drive_min_mv"
@@ -235,6 +244,7 @@ echo "floor_mv = $&floor_mv"
 echo "vddl_above_floor_mv = $&vddl_above_floor_mv"
 echo "off_leak_pct = $&off_leak_pct"
 echo "vddl_event_droop_mv = $&vddl_event_droop_mv"
+echo "vddl_load_shift_mv = $&vddl_load_shift_mv"
 echo "q_event_fc = $&q_event_fc"
 echo "q_gate_fc = $&q_gate_fc"
 echo "q_shoot_fc = $&q_shoot_fc"
@@ -242,5 +252,6 @@ echo "q_driver_fc = $&q_driver_fc"
 echo "e_toggle_fj = $&e_toggle_fj"
 echo "e_hold_fj = $&e_hold_fj"
 echo "i_vddl_gen_ua = $&i_vddl_gen_ua"
+echo "c_clk_ff = $&c_clk_ff"
 .endc
 .end
