@@ -73,58 +73,130 @@ Own row: >= 50 mV at every corner.
 
 ## Switch node
 
-The common-source node may move <= 30 mV during a transition. The latch driver lowers the crossing of
-its two outputs to about 0.4 VDDD: the switch being turned on gets its gate first, because the slave's
-pull-ups act on CLK and its pull-downs one inverter later. That crossing is still above V(CS) - |V_T|,
-so for a moment both switches carry less than a tenth of the cell's current and the node
-rises; the falling gate's coupling pulls it down first. The node's capacitance sets how far it
-goes, and the drawn array's drain bars add to it.
+The common-source node may move <= 30 mV during a transition, at every cell, unary and binary
+(design review F5). The latch driver's output stage swings each switch gate between VSS and VDDL
+(VDDL section), and the gate of the switch being turned on falls first: each gate has an NMOS pull-down
+pair and an NMOS pull-up pair from VDDL, and the pull-ups wait for a slow inverter, so the rising gate
+starts about 40 ps after the falling one. The gates cross at 50 to 75 mV, where the more-on switch
+still carries well over a tenth of the cell's current. What is left moves the node in two ways. The
+falling gate couples 8 to 9 % of its swing into the node before the rising gate takes some of it back,
+which pulls the node down. While both switches conduct, the node settles towards V_SG(I/2), 47 to
+60 mV below V_SG(I) in the kit, and the sooner the rising gate arrives, the less of that it reaches.
+With the swing cut from VDDD to VDDL (0.35 to 0.53 V), the coupled part is a third of what it was.
 
 The bench `switch_node` (benches/switch_node.sp, post finstep/switch_node.py) runs dac_core for 52 ns
 with every T and B bit toggling each period, driven through 50 ohm with 100 ps edges; the latches
-start from a defined state (.ic). It prints the worst unary node's excursion (rise or fall, from its
-value 0.3 ns before each falling clock edge, over the following period) and the skew of the 19 gate
-crossings. Run by `signoff sim signoff/finstep.toml switch_node --corner C`, array extracted:
+start from a defined state (.ic). It prints the worst node's excursion over all 19 cells (rise or fall,
+from its value 0.3 ns before each falling clock edge, over the following period), the unary and binary
+worst apart, VDDL's droop (VDDL section) and the skew of the 19 gate crossings (Timing). Run by
+`signoff sim signoff/finstep.toml switch_node --corner C`, array extracted with its drawn junctions:
 
-| corner | excursion, mV | rise | fall | skew, ps |
+| corner | excursion, mV | rise | fall | unary | binary | worst cell | skew, ps |
+|---|---|---|---|---|---|---|---|
+| tt | 19.6 | 8.6 | 19.6 | 19.6 | 15.6 | 18 | 3.1 |
+| ss_cold | 12.8 | 9.1 | 12.8 | 12.8 | 9.9 | 18 | 3.2 |
+| ss_hot | 21.8 | 9.6 | 21.8 | 21.8 | 17.2 | 18 | 4.6 |
+| ff_cold | 15.2 | 10.9 | 15.2 | 15.2 | 12.3 | 18 | 1.8 |
+
+The worst cell is the unary cell 18 (C14) at every corner in these runs, and the fall sets the figure; the binary cells stay 3 to 5 mV lower. The first version of the
+stage put the late inputs (XB, YB) on the devices next to the gates; their overlap capacitance kicked
+the held gate by 56 mV and the node by 35 mV at tt (latch bench, ideal 0.42 V rail), so the devices next
+to the gates now take X and Y, which move in opposite senses at once. With the pull-ups' slow inverters
+at 0.3u/0.4u, 25u x 25u of MIM a driver and VDDL at 0.56 V, ss_hot read 31.9 mV (down) and VDDL fell
+32.7 mV; the inverters at 0.4u/0.3u, 30u x 30u of MIM and VDDL 25 mV lower read 21.2 and 27.4 (both on
+the earlier merged extraction).
+
+The latch driver's own bench (`make latch-bench`; benches/latch_driver.sp) runs one driver on vddl_gen
+and bias_mirror as in the DAC, into the project's unary pair (12.8u) with a common-source node of
+62.75 uA and 30 fF. `both_off` is set when the more-on switch's drive V(CS) - V(gate) falls below the
+drive at which one such switch carries a tenth of the cell's current (the off level), anywhere after
+the first transition; the row both_off holds it at 0:
+
+| corner | crossing, mV (rise / fall) | CLK to crossing, ps | fall / rise, ps (10-90 % of VDDL) | node up / down, mV | least drive, mV | off level, mV | both_off |
+|---|---|---|---|---|---|---|---|
+| tt | 66 / 66 | 178 / 178 | 83 / 218 | 19.2 / 17.5 | 456 | 399 | 0 |
+| ss_cold | 58 / 58 | 253 / 250 | 124 / 305 | 12.4 / 14.2 | 553 | 495 | 0 |
+| ss_hot | 73 / 72 | 270 / 268 | 86 / 553 | 17.6 / 13.9 | 470 | 392 | 0 |
+| ff_cold | 65 / 65 | 125 / 126 | 75 / 124 | 19.8 / 16.7 | 435 | 391 | 0 |
+
+(`signoff sim signoff/finstep.toml latch_driver --corner tt,ss_cold,ss_hot,ff_cold`.)
+
+The first release's full-swing stage crossed at 0.39 to 0.43 VDDD and read both_off = 1 at every
+corner (least drive 90, 207, 153 and -35 mV against the same off levels). Its make-before-break
+interlock, tried then at ss_hot, crossed at 0.06 VDDD and pulled the node down 131.7 mV. That was gate
+charge, not V_SG(I) - V_SG(I/2) (the kit gives 47 to 60 mV for that): the falling gate's whole 1.08 V
+swing coupled 8 to 9 % into the node before the other gate moved (design review F3).
+
+## VDDL
+
+The latch drivers' output stage pulls the switch gates up to VDDL, a rail made on chip by vddl_gen
+from a 7.84 uA branch of bias_mirror (IBIAS). VDDL has a floor and a ceiling. The floor is the lowest
+VDDL that keeps the off switch at or below 0.05 % of its cell's current with its drain at 0 V: 273 mV at
+ss -40 C, 349 mV at tt and 411 to 435 mV at 105 C, rising about 0.9 mV/K (design review E2). The ceiling
+is the level at which the crossing gets so high that the more-on switch falls under a tenth of the cell
+current, which the latch bench's both_off watches. VDDL itself must sit above the floor by its droop,
+its shift with data activity and the spread of the LSB switch's V_T.
+
+vddl_gen makes VDDL as the difference of two NMOS gate-source voltages: a diode (l 2u, w 0.5u) run at
+about 180 times the current density of a 100u/0.5u source follower. The difference rises with
+temperature, about 1.3 mV/K, where a replica of the common-source node would fall (E2), and a shift of
+the NMOS corner moves both terms alike. There is no feedback loop and no self-biased node, so vddl_gen
+needs no stability or start-up row: its currents come from IREF through bias_mirror. With VDDL low or
+absent the pull-ups pass 0 V, so both switches sit on and the outputs at mid-scale. The follower's
+bias (39.2 uA) exceeds the 19 drivers' average gate current with every bit toggling (about 28.5 uA at
+tt), so it never cuts off.
+
+Each event draws charge from VDDL for the rising gate, and the driver's MIM (30u x 30u, 1.3 pF, 25 pF
+over 19 drivers) supplies it, the follower refilling it between events. The latch bench integrates the
+driver's VDDL current over each event's period and splits it into the charge into the rising switch gate
+and its wire, the shoot-through (the current through a gate's pull-up and pull-down devices at once,
+min(I_up, I_down), summed over both gates) and the rest, the driver's own output and stack nodes:
+
+| corner | VDDL charge of an event, fC | into the switch gate and wire | shoot-through, at most | driver's own nodes |
 |---|---|---|---|---|
-| tt | 22.2 | 22.2 | 11.3 | 2.0 |
-| ss_cold | 25.6 | 25.6 | 16.2 | 3.5 |
-| ss_hot | 29.1 | 29.1 | 13.4 | 3.8 |
-| ff_cold | 26.2 | 18.0 | 26.2 | 1.1 |
+| tt | 15.0 | 11.6 | 0.34 | 3.1 |
+| ss_cold | 11.7 | 9.1 | 0.05 | 2.6 |
+| ss_hot | 17.6 | 13.4 | 0.27 | 3.9 |
+| ff_cold | 13.1 | 10.2 | 0.41 | 2.5 |
+| sf_cold | 12.3 | 9.5 | 0.09 | 2.6 |
+| sf_hot | 18.5 | 14.0 | 0.51 | 4.0 |
+| fs_cold | 11.6 | 9.1 | 0.19 | 2.3 |
+| fs_hot | 18.0 | 13.5 | 0.61 | 3.9 |
+| ff_hot_low | 18.9 | 14.0 | 1.05 | 3.9 |
+| ss_bcs_cold | 11.7 | 9.1 | 0.05 | 2.6 |
+| ff_wcs_hot | 20.5 | 14.9 | 1.49 | 4.1 |
 
-These are with the 0.8u, 0.18u switch that the glitch row asked for (Glitch). With the former 16u,
-0.13u switch the drawn array read 18.6, 21.8, 26.9 and 22.8 mV.
+The shoot-through is an upper bound: it also counts a stack node sharing its charge with the output as
+the stack turns off. There is no static path from VDDL to VSS, because each gate's pull-up pair holds
+one slave node where its pull-down pair holds the inverse of that node.
 
-On the schematic array (5 fF of estimated wire on each node) ss_hot read 31.0 mV, limited by the rise,
-and ff_cold 27.5 mV, limited by the fall, so moving the crossing helps one corner and hurts the other.
-Four changes were tried on the schematic array at ss_hot, none taken:
+The band at every corner, VDDL as made against the floor and the both-off limit:
 
-| change | ss_hot, mV (rise / fall) | note |
-|---|---|---|
-| CLKB inverter PMOS M9 2.8u to 1.4u | 40.5 (20.2 / 40.5) | crossing 0.30 VDDD: both switches on too long |
-| output inverters 1.4 times wider | 46.0 (46.0 / 15.7) | crossing 0.47 VDDD: the slave slows |
-| make-before-break interlock on the output pull-ups | 131.7 (15.6 / 131.7) | crossing 0.06 VDDD |
-| 30 fF MIM from each node to VDDA | 21.9 (21.9 / 11.7); ff_cold 19.2 | glitch at tt 1.01 to 1.21 pV s |
+| corner | floor, mV | VDDL at rest | lowest, all toggling | shift at 30 uA | 3 sigma | margin | both-off: drive above off level |
+|---|---|---|---|---|---|---|---|
+| tt | 337 (E2: 349) | 449 | 426 | 18 | 17 | 72 | 57 |
+| ss_cold | 269 (E2: 273) | 351 | 335 | 16 | 17 | 49 | 58 |
+| ss_hot | 399 (E2: 411) | 535 | 507 | 22 | 17 | 91 | 78 |
+| ff_cold | 286 (E2: 291) | 380 | 361 | 15 | 17 | 58 | 44 |
+| sf_cold | 282 | 357 | 335 (est.) | 16 | 17 | 35 | 60 |
+| sf_hot | 412 (E2: 428) | 544 | 513 (est.) | 22 | 17 | 83 | 76 |
+| fs_cold | 273 | 348 | 325 (est.) | 16 | 17 | 35 | 56 |
+| fs_hot | 403 (E2: 416) | 534 | 503 (est.) | 21 | 17 | 82 | 74 |
+| ff_hot_low | 416 | 541 | 509 (est.) | 21 | 17 | 75 | 72 |
+| ss_bcs_cold | 269 | 352 | 329 (est.) | 16 | 17 | 43 | 58 |
+| ff_wcs_hot | 416 (E2: 435) | 578 | 546 (est.) | 21 | 17 | 113 | 55 |
 
-The latch driver's own bench (`make latch-bench`; benches/latch_driver.sp) drives the project's unary
-pair (12.8u) with a common-source node of 62.75 uA and 30 fF, lighter than the drawn array's. It prints the
-crossing, the delay from CLK, and `both_off`, set when the more-on switch's drive V(CS) - V(gate)
-falls below the drive at which one such switch carries a tenth of the cell's current:
-
-| corner | crossing / VDDD | CLK to crossing, ps (rise / fall) | least drive, mV | off level, mV | both_off |
-|---|---|---|---|---|---|
-| tt | 0.41 | 124 / 124 | 90 | 399 | 1 |
-| ss_cold | 0.42 | 183 / 181 | 207 | 495 | 1 |
-| ss_hot | 0.39 | 179 / 179 | 153 | 392 | 1 |
-| ff_cold | 0.43 | 88 / 89 | -35 | 391 | 1 |
-
-(`signoff sim signoff/finstep.toml latch_driver --corner tt,ss_cold,ss_hot,ff_cold`, the 0.8u, 0.18u
-switch in both the pair and the off-level device.)
-
-So both switches are off together for a moment at every corner: the lowered crossing bounds the
-excursion, it does not keep one switch on. A crossing low enough for that (the interlock above) lets
-both switches conduct for too long, and the node falls by V_SG(I) - V_SG(I/2), about 130 mV.
+Floor is the latch bench's floor_mv (the same definition as E2's, with the on switch's drain at 0 V;
+E2's figures are 4 to 19 mV higher, and the margin takes the higher of the two). VDDL is vddl_gen's output at rest in the switch_node bench, and
+"lowest" is the lowest VDDL with all 19 cells toggling every period (the vddl_droop row, which takes
+the fall below rest over the whole record, so it holds the droop of each event and most of the shift
+with activity). The shift in steady state under 30 uA of load is the latch bench's vddl_load_shift_mv.
+3 sigma is the LSB switch's V_T spread (0.8u x 0.18u, A_VT 2.2 mV um: 5.8 mV sigma), which moves its
+leakage as much as VDDL would. The margin is lowest - 3 sigma - floor, and it must stay positive.
+Where the crossed corners' switch_node run is missing, "lowest" is estimated from the latch bench as
+rest - shift - one event's droop (est.).
+The both-off column is the more-on switch's least drive above the off level in the latch bench: the
+ceiling is still that far off.
 
 ## Glitch
 
@@ -137,71 +209,64 @@ y(a -> b) - y(a -> a) - (delta / 255) (y(0 -> 255) - y(0 -> 0)) (Practical Telec
 section 5.1; review D4). The period before carries the same periodic offset, and the scaled full-scale step takes
 out the linear settling, so a pure offset b reads zero. The post refuses a record that is short,
 garbled or off the expected levels. At tt, reltol 1e-4 with a 20 ps step read within 0.03 pV s of the
-bench's reltol 1e-3 and 50 ps, which take about 3 min a corner.
+bench's reltol 1e-3 and 50 ps, which take about 4 min a corner with the low-swing driver.
 
-Measured (`signoff sim signoff/finstep.toml glitch --corner C`, array extracted), pV s:
+Measured (`signoff sim signoff/finstep.toml glitch --corner C`, array extracted with its drawn
+junctions, low-swing driver), pV s:
 
 | corner | glitch_pvs | 15->16 | 16->15 | 127->128 | 128->127 | 239->240 | 240->239 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.72 | 0.72 | 0.31 | 0.29 | -0.18 | -0.27 | -0.59 |
-| ss_cold | 0.81 | 0.81 | 0.40 | 0.30 | -0.17 | -0.37 | -0.64 |
-| ss_hot | 0.85 | 0.85 | 0.49 | 0.27 | -0.16 | -0.49 | -0.74 |
-| ff_cold | 0.64 | 0.64 | 0.21 | 0.27 | -0.20 | -0.17 | -0.52 |
+| tt | 0.44 | 0.44 | 0.35 | 0.04 | -0.07 | -0.44 | -0.43 |
+| ss_cold | 0.62 | 0.45 | 0.42 | -0.04 | -0.09 | -0.62 | -0.53 |
+| ss_hot | 0.65 | 0.65 | 0.43 | 0.10 | -0.14 | -0.58 | -0.64 |
+| ff_cold | 0.37 | 0.34 | 0.34 | 0.01 | 0.00 | -0.37 | -0.29 |
 
-The row (<= 1 pV s) is met at every corner. The glitch is the transition itself: nearly all of it
-lies in the 1.5 ns after the capture edge, and the settled levels differ by under 0.01 LSB. Each pick
-splits into a part s that keeps its sign in both directions, half the sum of a -> b and b -> a,
-positive near code 16 and negative near code 240, and a part x that changes sign with the direction,
-half the difference. Both come from the common-source node. The node rests higher when its cell
-drives the high output than when it drives the low one, because a short switch's current depends on
-its drain voltage. Each transition moves the node by that step, so C_cs times the step flows into the
-low output whatever the direction (s). The move also takes C_cs times the step over the cell's
-current, and a binary cell's node is heavy for its current, since its wire does not scale with the
-weight. Its current therefore follows its gate later than a unary cell's (x). A run at tt with a
-probe in each switch's drain showed the binary cells' currents moving 6 to 45 ps after the unary
-cell's, while all gates crossed together.
+The row (<= 1 pV s) is met at every corner. The glitch is the transition itself. Each pick splits into
+a part s that keeps its sign in both directions, half the sum of a -> b and b -> a, positive near code 16
+and negative near code 240, and a part x that changes sign with the direction, half the difference. Both
+come from the common-source node. The node rests higher when its cell drives the high output than when
+it drives the low one, because a short switch's current depends on its drain voltage, and each
+transition moves C_cs times that step into the low output whatever the direction (s). The move also
+takes C_cs times the step over the cell's current, and a binary cell's node is heavy for its current,
+so its current follows its gate later than a unary cell's unless its gate leads (x).
 
-The first switch, 16u/0.13u, stepped its node by 13 mV at tt, and the row read 1.07 tt, 1.20 ss_cold,
-1.26 ss_hot and 0.91 ff_cold. The switch is now 0.8u a unit at l 0.18u (12.8u for a unary cell, about
-a tenth more gate area than before), which brings the step down to 9 mV, and the binary cells' dummy
-gate load is half the missing width, so the binary gates lead a little. Earlier, 30 fF of MIM on
-each node raised the glitch at tt from 1.01 to 1.21 pV s on the schematic array. The candidates below
-were measured at tt on variant decks of the same bench (extracted array), with s and x of 15 <-> 16:
+The binary cells' dummy gate load (XdumP3..0, XdumN3..0 in dac_array) sets how far their gates lead.
+With the full-swing driver half of the missing switch width was best. The low-swing driver's rising
+gate is slower (pull-up from VDDL) and its delay depends more on the load, so the balance moved. At
+ss_cold, the worst corner, on variant decks of this bench:
 
-| switch, per unit | binary dummies | glitch_pvs | s | x | note |
-|---|---|---|---|---|---|
-| 1u, l 0.13u | full | 1.07 | 0.73 | 0.34 | first design |
-| 1u, l 0.13u | none | 0.98 | 0.73 | 0.26 | |
-| 1u, l 0.13u | full, S and D on the cell's own node | 1.44 | 1.10 | 0.34 | |
-| 1u, l 0.13u, 10 fF more on each unary gate | full | 1.01 | 0.73 | 0.28 | |
-| 1u, l 0.13u, CLKB inverter PMOS 2.0u | full | 1.08 | 0.75 | 0.33 | |
-| 1.4u, l 0.18u | full for a 1u switch | 1.04 | 0.58 | 0.46 | gates slower |
-| 1.15u, l 0.15u | full | 1.05 | 0.64 | 0.41 | |
-| 0.75u, l 0.13u | full | 0.92 | 0.69 | 0.23 | switch node 31.6 mV at ss_hot |
-| 0.5u, l 0.13u | full | 0.77 | 0.66 | 0.11 | |
-| 0.55u, l 0.24u | full | 0.56 | 0.41 | 0.15 | headroom 46 mV at ss_cold; switch node 30.6 mV at ss_hot |
-| 0.72u, l 0.18u | full | 0.73 | 0.51 | 0.23 | switch node 30.05 mV at ss_hot |
-| 0.8u, l 0.18u | full | 0.77 | 0.51 | 0.26 | met at every corner, 0.94 at ss_hot |
-| 0.8u, l 0.18u | half | 0.72 | 0.52 | 0.21 | taken |
+| binary dummies | glitch_pvs | 15->16 | 16->15 | 239->240 | 240->239 | x of 15 <-> 16 |
+|---|---|---|---|---|---|---|
+| half, earlier merged extraction | 0.93 | 0.28 | 0.69 | -0.93 | -0.36 | -0.21 |
+| half | 0.83 | 0.24 | 0.62 | -0.83 | -0.32 | -0.19 |
+| full | 0.82 | 0.73 | 0.15 | -0.35 | -0.82 | 0.29 |
+| 0.7 of the missing width | 0.62 | 0.45 | 0.42 | -0.62 | -0.53 | 0.02 |
 
-A narrower switch leaves less capacitance on the node, so the switch node rises further while both
-switches are off, and it lifts the node into the cascode's headroom. The taken switch keeps both
-rows, with less margin than before: the switch node at ss_hot reads 29.1 mV (limit 30, before 26.9)
-and the headroom at ss_cold 58 mV (limit 50, before 61). At tt, ss_cold, ss_hot and ff_cold the
-switch node reads 22.2, 25.6, 29.1 and 26.2 mV, the skew 2.0, 3.5, 3.8 and 1.1 ps, the headroom 126,
-58, 71 and 144 mV and rout 6.57, 7.42, 6.39 and 6.29 Mohm. The static bench at tt reads an INL of
-0.0049 LSB and a DNL of 0.0095 LSB, and the latch driver bench reads no logic errors at the four
-corners.
+So 0.7 of the missing width was taken (B3 4.5u, B2 6.7u, B1 7.8u, B0 8.4u). At tt the same three read
+0.68 (half, earlier extraction), 0.64 (full) and 0.44 pV s. The first release's full-swing driver
+read 0.72, 0.81, 0.85 and 0.64 pV s at the four corners on the earlier merged extraction.
 
 ## Bias lines
 
-Kickback onto VBC (cascode gates, 255 x 4u x 0.3u, Cgd to the sources) is data-dependent, so
-non-linear. VBC carries C2 = 1.9 pF of MIM to VDDA plus the cascodes' gate capacitance; VBP carries
-C1 = 1.0 pF plus 32.5 pF of source gates. A unary cell's source node moves by less than 10 mV on a
-transition (cascode), and with Cgd of 64u x 0.3 fF/um = 19 fF per cell, 15 cells switching move VBC by
-15 x 19 fF x 10 mV / 4 pF = 0.7 mV, which changes each cell's current by g_m/I x 0.7 mV x (cascode
-shielding, 1/30) < 0.03 % = 0.08 LSB of full scale: within the 0.1 LSB budget. The wideband bench's b
-and h2 shares show what remains.
+Kickback onto VBC (cascode gates, 255 x 4u x 0.3u) is data-dependent, so non-linear. VBC carries
+C2 = 1.9 pF of MIM to VDDA plus the cascodes' gate capacitance; VBP carries C1 = 1.0 pF plus 32.5 pF of
+source gates. The node under the cascodes' C_gd is not the sources' drain but each cell's common-source
+node, which moves by the whole switch-node excursion. With full-swing gates that was 25 to 30 mV on
+every cell at once, and VBC moved 6 to 8 mV peak to peak with all cells toggling (design review F6); an
+earlier hand estimate here took the node's move as under 10 mV and gave 0.7 mV, which was wrong.
+
+With the low-swing driver, VBC moves 2.6 mV peak to peak at tt with every bit toggling each period
+(the switch_node deck at tt run once with v(xcore.xarray.vbc) saved, peak to peak from the first
+toggling edge to the end; VBP moved 0.05 mV). The review's run saw the output differ by up to 0.2 LSB
+from a run on an unloaded replica bias with 6 to 8 mV on VBC; scaled by the kick, the low-swing
+driver leaves about 0.07 LSB, inside the 0.1 LSB budget. That is a scaled estimate, and the wideband
+bench's b and SDR hold what remains.
+
+The IBIAS branch for vddl_gen (two units at the array's densities, M3 and M4 of bias_mirror) adds only
+gate capacitance to VBP and VBC, about 0.8 % of VBP's. Its drain sits at vddl_gen's diode, 0.30 V at tt
+and 0.38 V at ss_cold, inside the cascode's range. The static bench at tt, run once more with the branch replaced by
+an ideal 7.84 uA source, reads every code within 0.0001 LSB of the bench with the branch (limit
+0.05 LSB).
 
 ## Drop on VDDA and VBP across the drawn array
 
@@ -237,8 +302,24 @@ C-only extraction, and the INL moves from 0.0046 to 0.0100 LSB.
 ## Timing
 
 Cell-to-cell skew at the switch gates <= 20 ps at every corner: one clock buffer drives 19 equal latch
-drivers, each loading one unary switch pair's gates (the binary cells carry dummy gate load, half of
-the switch width that they lack), so the skew comes mostly from the clock net.
+drivers, each loading one unary switch pair's gates (the binary cells carry dummy gate load, 0.7 of the
+switch width that they lack), so without mismatch the skew comes mostly from the clock net and the
+binary cells' lighter gates. The skew row reads that nominal spread at every corner; it has one lumped
+clock net and identical drivers, so it can hardly fail (design review F7). The row skew_mismatch runs
+the same bench at tt with the kit's mismatch drawn for every device (each driver is its own instance,
+so each draws apart) over 5 fixed seeds, which is where a real spread would come from: the drivers'
+delay is 180 to 270 ps from CLKL to the crossing (latch bench), and a few per cent of it is several
+picoseconds.
+
+| run | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| skew, no mismatch, ps | 3.1 | 3.2 | 4.6 | 1.8 |
+| skew over mismatch seeds 1 to 5, ps | 7.7, 7.2, 6.8, 7.2, 8.6 | | | |
+
+(`signoff sim signoff/finstep.toml switch_node --corner tt`, which runs the 5 seeds of skew_mismatch
+beside the plain tt run; the other corners with `--samples 0`.) The worst seed reads 8.6 ps
+against 20. Mismatch puts the skew at 6.8 to 8.6 ps, twice the nominal spread or more, so a drawn clock spine (roadmap) must
+keep its own share under about 8 ps.
 
 The clock buffer is the kit's sg13g2_buf_16. Its net CLKL carries the 19 latch clock inputs of 15 fF
 each (latch driver bench, c_clk_ff) and about 200 um of Metal2 spine, estimated at 0.2 fF/um from the
@@ -247,8 +328,8 @@ kit's Magic extraction rules (18 aF/um2 of area, 35 aF/um of fringe per edge, pl
 and rises in 144 ps (10-90 %). The latch drivers' delay follows these edges, their crossing does not.
 The net is lumped in the netlists. By hand, a 1 um wide spine (about 20 ohm at 0.1 ohm/sq) driven at its
 centre has an Elmore delay under 5 ps to its ends, which a drawn clock net must confirm. In the
-transient, the gate crossings of unary and binary cells differ by up to 2 ps at tt and 4 ps at ss_hot,
-because the binary cells carry only half the missing gate load (Glitch).
+transient, the nominal skew is 1.8 to 4.6 ps over the four corners, most of it between the unary and
+the binary cells, whose dummy gate load is 0.7 of the missing width (Glitch).
 
 The logic is timed on its routed layout by the kit's stock OpenROAD flow (`make flow`, that is
 `python3 scripts/flow.py`, also the sign-off bench flow). The constraints give D7..D0 and RST_N 1 to 4 ns
@@ -277,8 +358,17 @@ over the four corners. Pole: 1/(2 pi x 276 ohm x 2.179 pF) = 265 MHz at ss_hot (
 
 ## Power
 
-<= 2.5 mW at tt (limit 3.5): array 1.2 mW (1 mA from 1.2 V), bias 0.04 mW (IREF from VDDA),
-latch drivers and clock 0.6 mW, logic 0.6 mW. Measured by the wideband bench over both sequences.
+<= 2.5 mW at tt (limit 3.5): array 1.2 mW (1 mA from 1.2 V), bias 0.05 mW (IREF and the IBIAS branch
+from VDDA), latch drivers, vddl_gen and clock 0.7 mW, logic 0.6 mW. Measured by the wideband bench
+over both sequences.
+
+vddl_gen draws 63.0 uA from VDDD at tt at rest (latch bench, i_vddl_gen_ua; 55 to 64 uA over the
+four corners), of which 39.2 uA is the follower's bias and 15.7 uA its two mirror branches. The gate
+charge it delivers comes on top: 19 drivers x 15.0 fC x 100 MHz = 28.6 uA with every bit toggling,
+half that on random codes, so vddl_gen stays under 100 uA at tt (92 uA at most, 0.11 mW). The
+output stage swings the switch gates by VDDL instead of VDDD, so a driver's own energy falls: 95 fJ
+a toggling period and 16 fJ a held one from VDDD at tt (latch bench), against 111 and 16 fJ
+for the full-swing stage.
 
 ## Noise
 
