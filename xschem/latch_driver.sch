@@ -162,7 +162,7 @@ C {lab_pin.sym} 920 670 0 1 {name=l_920_670 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 920 730 0 1 {name=l_920_730 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 920 700 0 1 {name=l_920_700 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 880 700 0 0 {name=l_880_700 sig_type=std_logic lab=X}
-T {M35-M38: slow inverters XS, YS, PMOS 0.4u/0.3u: the late input of each pull-up pair, so the rising gate starts about 40 ps after the falling one (crossing 55-70 mV, latch bench). A later start (0.3u/0.4u) left both switches on longer and pulled the common-source node 32 mV down at ss_hot in dac_core; an earlier one lifts the crossing towards the off level at ff_cold} 1720 700 0 0 0.2 0.2 {}
+T {M35-M38: slow inverters XS, YS, PMOS 0.4u/0.3u: the late input of each pull-up pair, so the rising gate starts about 40 ps after the falling one (crossing 58-73 mV, latch bench). A later start (0.3u/0.4u) left both switches on longer and pulled the common-source node 32 mV down at ss_hot in dac_core; an earlier one lifts the crossing towards the off level at ff_cold} 1720 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 1 {name=l_1120_670 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 1120 730 0 1 {name=l_1120_730 sig_type=std_logic lab=VSS}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 120 950 0 1 {name=l_120_950 sig_type=std_logic lab=PD1}
 C {lab_pin.sym} 120 920 0 1 {name=l_120_920 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 920 0 0 {name=l_80_920 sig_type=std_logic lab=X}
 T {M27-M34: output pairs, all NMOS 3u. GP falls through M27 (X) and M28 (YB), rises from VDDL through M29 (XS) and M30 (Y); GN likewise with X and Y swapped. A pull-up holds Y where its pull-down holds YB (or X and XB), so the two never conduct together.} 1720 880 0 0 0.2 0.2 {}
-T {The devices next to GP and GN take X and Y, which move in opposite senses at once, so their overlap kicks cancel on the output; with XB and YB there the held gate kicked 56 mV and the common-source node 35 mV. 3u pull-downs fall in about 30 ps; 2u pull-ups rose too slowly and 4u ones put the crossing near 90 mV.} 1720 910 0 0 0.2 0.2 {}
+T {The devices next to GP and GN take X and Y, which move in opposite senses at once, so their overlap kicks cancel on the output; with XB and YB there the held gate kicked 56 mV and the common-source node 35 mV. 3u pull-downs bring a gate down in 75-125 ps (10-90 % of VDDL); 4u pull-ups lifted the crossing to 85-95 mV and the node 28 mV at ss_hot (latch bench, ideal rail).} 1720 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 920 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l_320_890 sig_type=std_logic lab=PD1}
 C {lab_pin.sym} 320 950 0 1 {name=l_320_950 sig_type=std_logic lab=VSS}

@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 300 0 1 {name=l_420_300 sig_type=std_logic lab=VSS}
 N 360 380 360 300 {lab=NB}
 N 360 300 380 300 {lab=NB}
 T {vddl_gen: the low rail of the latch drivers' output stage, made from IBIAS (7.84 uA from bias_mirror).} -400 -420 0 0 0.22 0.22 {}
-T {VDDL = V_GS(MD) - V_GS(MF): MD runs at about 40 times MF's current density, so the difference rises with temperature} -400 -396 0 0 0.22 0.22 {}
+T {VDDL = V_GS(MD) - V_GS(MF): MD runs at about 160 times MF's current density, so the difference rises with temperature} -400 -396 0 0 0.22 0.22 {}
 T {(about 1.3 mV/K) as the off-switch floor does (0.9 mV/K), and NMOS process shifts cancel to first order.} -400 -372 0 0 0.22 0.22 {}
 T {MD l=2u w=0.5u at 7.84 uA: sets the level, VDDL 0.35 V at ss_cold, 0.45 V at tt, 0.53 V at ss_hot, 75-90 mV above the floor cold (error budget, VDDL).} -400 -348 0 0 0.22 0.22 {}
 T {MF w=100u l=0.5u: weak inversion at 39 uA, so 30 uA of average load moves VDDL by only 15-22 mV; bulk at VSS, its body effect is part of the level.} -400 -324 0 0 0.22 0.22 {}

@@ -138,7 +138,7 @@ current, which the latch bench's both_off watches. VDDL itself must sit above th
 its shift with data activity and the spread of the LSB switch's V_T.
 
 vddl_gen makes VDDL as the difference of two NMOS gate-source voltages: a diode (l 2u, w 0.5u) run at
-about 180 times the current density of a 100u/0.5u source follower. The difference rises with
+about 160 times the current density of a 100u/0.5u source follower. The difference rises with
 temperature, about 1.3 mV/K, where a replica of the common-source node would fall (E2), and a shift of
 the NMOS corner moves both terms alike. There is no feedback loop and no self-biased node, so vddl_gen
 needs no stability or start-up row: its currents come from IREF through bias_mirror. With VDDL low or
