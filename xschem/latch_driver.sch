@@ -157,18 +157,18 @@ C {lab_pin.sym} 720 670 0 1 {name=l_720_670 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 720 730 0 1 {name=l_720_730 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 700 0 1 {name=l_720_700 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 700 0 0 {name=l_680_700 sig_type=std_logic lab=Y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=M35 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=M35 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=l_920_670 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 920 730 0 1 {name=l_920_730 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 920 700 0 1 {name=l_920_700 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 880 700 0 0 {name=l_880_700 sig_type=std_logic lab=X}
-T {M35-M38: slow inverters XS, YS, PMOS 0.4u/0.3u: the late input of each pull-up pair, so the rising gate starts about 40 ps after the falling one (crossing 58-73 mV, latch bench). A later start (0.3u/0.4u) left both switches on longer and pulled the common-source node 32 mV down at ss_hot in dac_core; an earlier one lifts the crossing towards the off level at ff_cold} 1720 700 0 0 0.2 0.2 {}
+T {M35-M38: slow inverters XS, YS, PMOS 0.5u/0.25u: the late input of each pull-up pair, so the rising gate starts about 30 ps after the falling one (crossing 60-95 mV, latch bench). At 0.4u/0.3u the node fell 36 mV at ff_wcs_hot in dac_core; at 0.6u/0.2u it fell 18 mV there but the more-on switch kept only 11 mV of drive above the off level}} 1720 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 1 {name=l_1120_670 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 1120 730 0 1 {name=l_1120_730 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 700 0 1 {name=l_1120_700 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 700 0 0 {name=l_1080_700 sig_type=std_logic lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=M37 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=M37 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 1 {name=l_1320_670 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1320 730 0 1 {name=l_1320_730 sig_type=std_logic lab=YS}
 C {lab_pin.sym} 1320 700 0 1 {name=l_1320_700 sig_type=std_logic lab=VDDD}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 1520 890 0 1 {name=l_1520_890 sig_type=std_logic lab=NU1}
 C {lab_pin.sym} 1520 950 0 1 {name=l_1520_950 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1520 920 0 1 {name=l_1520_920 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 920 0 0 {name=l_1480_920 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cmim.sym} 100 1140 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1140 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1110 0 1 {name=l_100_1110 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 100 1170 0 1 {name=l_100_1170 sig_type=std_logic lab=VSS}
-T {C1: VDDL decoupling at the driver, 30u x 30u cmim (1.3 pF, 25 pF for 19 drivers): one event draws 13-18 fC per driver from VDDL (latch bench), and with 25u x 25u VDDL fell 33 mV below idle at ss_hot with every bit toggling} 1720 1110 0 0 0.2 0.2 {}
+T {C1: VDDL decoupling at the driver, 36u x 36u cmim (1.9 pF, 36 pF for 19 drivers): one event draws 12-20 fC per driver from VDDL (latch bench); with 30u x 30u VDDL fell 31.6 mV below rest at ff_wcs_hot with every bit toggling, and 33 mV at ss_hot with 25u x 25u}} 1720 1110 0 0 0.2 0.2 {}
