@@ -77,7 +77,7 @@ The common-source node may move <= 30 mV during a transition, at every cell, una
 (design review F5). The latch driver's output stage swings each switch gate between VSS and VDDL
 (VDDL section), and the gate of the switch being turned on falls first: each gate has an NMOS pull-down
 pair and an NMOS pull-up pair from VDDL, and the pull-ups wait for a slow inverter, so the rising gate
-starts about 40 ps after the falling one. The gates cross at 50 to 75 mV, where the more-on switch
+starts about 30 ps after the falling one. The gates cross at 67 to 85 mV, where the more-on switch
 still carries well over a tenth of the cell's current. What is left moves the node in two ways. The
 falling gate couples 8 to 9 % of its swing into the node before the rising gate takes some of it back,
 which pulls the node down. While both switches conduct, the node settles towards V_SG(I/2), 47 to
@@ -93,18 +93,32 @@ worst apart, VDDL's droop (VDDL section) and the skew of the 19 gate crossings (
 
 | corner | excursion, mV | rise | fall | unary | binary | worst cell | skew, ps |
 |---|---|---|---|---|---|---|---|
-| tt | 19.6 | 8.6 | 19.6 | 19.6 | 15.6 | 18 | 3.1 |
-| ss_cold | 12.8 | 9.1 | 12.8 | 12.8 | 9.9 | 18 | 3.2 |
-| ss_hot | 21.8 | 9.6 | 21.8 | 21.8 | 17.2 | 18 | 4.6 |
-| ff_cold | 15.2 | 10.9 | 15.2 | 15.2 | 12.3 | 18 | 1.8 |
+| tt | 13.9 | 11.8 | 13.9 | 13.9 | 10.6 | 18 | 3.1 |
+| ss_cold | 12.8 | 10.5 | 12.8 | 12.8 | 10.0 | 18 | 3.4 |
+| ss_hot | 13.1 | 10.6 | 13.1 | 13.1 | 9.3 | 18 | 4.7 |
+| ff_cold | 14.1 | 14.1 | 11.0 | 14.1 | 11.3 | 18 | 1.9 |
 
-The worst cell is the unary cell 18 (C14) at every corner in these runs, and the fall sets the figure; the binary cells stay 3 to 5 mV lower. The first version of the
+The worst cell is the unary cell 18 (C14) at every corner, and the fall sets the figure at most of them; the
+binary cells stay a few millivolts lower. The first version of the
 stage put the late inputs (XB, YB) on the devices next to the gates; their overlap capacitance kicked
 the held gate by 56 mV and the node by 35 mV at tt (latch bench, ideal 0.42 V rail), so the devices next
 to the gates now take X and Y, which move in opposite senses at once. With the pull-ups' slow inverters
 at 0.3u/0.4u, 25u x 25u of MIM a driver and VDDL at 0.56 V, ss_hot read 31.9 mV (down) and VDDL fell
-32.7 mV; the inverters at 0.4u/0.3u, 30u x 30u of MIM and VDDL 25 mV lower read 21.2 and 27.4 (both on
-the earlier merged extraction).
+32.7 mV; the inverters at 0.4u/0.3u, 30u x 30u of MIM and VDDL 25 mV lower read 21.8 and 28.0 there,
+but the crossed corner ff_wcs_hot read 36.2 mV and 31.6 mV (table of crossed corners below). Three changes were
+tried at ff_wcs_hot (`signoff sim benches/crossings/crossings.toml switch_node` and latch_driver on
+variant netlists):
+
+| change | switch node, mV | VDDL droop, mV | both-off: drive above off level, mV | note |
+|---|---|---|---|---|
+| none (inverters 0.4u/0.3u, MIM 30u) | 36.2 | 31.6 | 55 | |
+| inverters 0.6u/0.2u | 18.4 | 31.6 | 11 | crossing 131 mV |
+| inverters 0.5u/0.25u, MIM 36u | 29.4 | 26.3 | 42 | taken; ff_cold keeps 36 mV of drive |
+
+A lower VDDL at hot was also tried on vddl_gen alone: a level resistor under the diode with a wider
+diode brings the rise from ss_cold to ss_hot from 183 to 147 mV, but VDDL at ff_wcs_hot stays at
+573 to 628 mV, because it rises with VDDD (about 0.15 V/V through the follower's drain), so it was not
+taken.
 
 The latch driver's own bench (`make latch-bench`; benches/latch_driver.sp) runs one driver on vddl_gen
 and bias_mirror as in the DAC, into the project's unary pair (12.8u) with a common-source node of
@@ -114,10 +128,10 @@ the first transition; the row both_off holds it at 0:
 
 | corner | crossing, mV (rise / fall) | CLK to crossing, ps | fall / rise, ps (10-90 % of VDDL) | node up / down, mV | least drive, mV | off level, mV | both_off |
 |---|---|---|---|---|---|---|---|
-| tt | 66 / 66 | 178 / 178 | 83 / 218 | 19.2 / 17.5 | 456 | 399 | 0 |
-| ss_cold | 58 / 58 | 253 / 250 | 124 / 305 | 12.4 / 14.2 | 553 | 495 | 0 |
-| ss_hot | 73 / 72 | 270 / 268 | 86 / 553 | 17.6 / 13.9 | 470 | 392 | 0 |
-| ff_cold | 65 / 65 | 125 / 126 | 75 / 124 | 19.8 / 16.7 | 435 | 391 | 0 |
+| tt | 77 / 76 | 175 / 175 | 83 / 177 | 22.3 / 12.8 | 453 | 399 | 0 |
+| ss_cold | 67 / 67 | 250 / 247 | 125 / 253 | 16.1 / 14.2 | 549 | 495 | 0 |
+| ss_hot | 85 / 84 | 266 / 265 | 86 / 488 | 18.9 / 7.9 | 464 | 392 | 0 |
+| ff_cold | 76 / 76 | 122 / 123 | 76 / 100 | 22.4 / 12.3 | 427 | 391 | 0 |
 
 (`signoff sim signoff/finstep.toml latch_driver --corner tt,ss_cold,ss_hot,ff_cold`.)
 
@@ -126,6 +140,22 @@ corner (least drive 90, 207, 153 and -35 mV against the same off levels). Its ma
 interlock, tried then at ss_hot, crossed at 0.06 VDDD and pulled the node down 131.7 mV. That was gate
 charge, not V_SG(I) - V_SG(I/2) (the kit gives 47 to 60 mV for that): the falling gate's whole 1.08 V
 swing coupled 8 to 9 % into the node before the other gate moved (design review F3).
+
+At the seven crossed corners (`make crossings`, benches/crossings/crossings.toml, the same rows and
+limits, array extracted with its drawn junctions), with the final stage:
+
+| row (limit) | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|
+| headroom, mV (>= 50) | - | - | - | - | - | - | - |
+| rout, Mohm (>= 0.7) | - | - | - | - | - | - | - |
+| switch node, mV (<= 30) | - | - | - | - | - | - | - |
+| VDDL droop, mV (<= 30) | - | - | - | - | - | - | - |
+| skew, ps (<= 20) | - | - | - | - | - | - | - |
+| glitch, pV s (<= 1) | - | - | - | - | - | - | - |
+| both_off (= 0) | - | - | - | - | - | - | - |
+| latch logic errors (= 0) | - | - | - | - | - | - | - |
+| gates mismatches (= 0) | - | - | - | - | - | - | - |
+| array INL without mismatch, LSB | - | - | - | - | - | - | - |
 
 ## VDDL
 
@@ -138,7 +168,7 @@ current, which the latch bench's both_off watches. VDDL itself must sit above th
 its shift with data activity and the spread of the LSB switch's V_T.
 
 vddl_gen makes VDDL as the difference of two NMOS gate-source voltages: a diode (l 2u, w 0.5u) run at
-about 160 times the current density of a 100u/0.5u source follower. The difference rises with
+about 180 times the current density of a 100u/0.5u source follower. The difference rises with
 temperature, about 1.3 mV/K, where a replica of the common-source node would fall (E2), and a shift of
 the NMOS corner moves both terms alike. There is no feedback loop and no self-biased node, so vddl_gen
 needs no stability or start-up row: its currents come from IREF through bias_mirror. With VDDL low or
@@ -146,7 +176,7 @@ absent the pull-ups pass 0 V, so both switches sit on and the outputs at mid-sca
 bias (39.2 uA) exceeds the 19 drivers' average gate current with every bit toggling (about 28.5 uA at
 tt), so it never cuts off.
 
-Each event draws charge from VDDL for the rising gate, and the driver's MIM (30u x 30u, 1.3 pF, 25 pF
+Each event draws charge from VDDL for the rising gate, and the driver's MIM (36u x 36u, 1.9 pF, 36 pF
 over 19 drivers) supplies it, the follower refilling it between events. The latch bench integrates the
 driver's VDDL current over each event's period and splits it into the charge into the rising switch gate
 and its wire, the shoot-through (the current through a gate's pull-up and pull-down devices at once,
@@ -154,17 +184,10 @@ min(I_up, I_down), summed over both gates) and the rest, the driver's own output
 
 | corner | VDDL charge of an event, fC | into the switch gate and wire | shoot-through, at most | driver's own nodes |
 |---|---|---|---|---|
-| tt | 15.0 | 11.6 | 0.34 | 3.1 |
+| tt | 15.1 | 11.6 | 0.34 | 3.1 |
 | ss_cold | 11.7 | 9.1 | 0.05 | 2.6 |
-| ss_hot | 17.6 | 13.4 | 0.27 | 3.9 |
-| ff_cold | 13.1 | 10.2 | 0.41 | 2.5 |
-| sf_cold | 12.3 | 9.5 | 0.09 | 2.6 |
-| sf_hot | 18.5 | 14.0 | 0.51 | 4.0 |
-| fs_cold | 11.6 | 9.1 | 0.19 | 2.3 |
-| fs_hot | 18.0 | 13.5 | 0.61 | 3.9 |
-| ff_hot_low | 18.9 | 14.0 | 1.05 | 3.9 |
-| ss_bcs_cold | 11.7 | 9.1 | 0.05 | 2.6 |
-| ff_wcs_hot | 20.5 | 14.9 | 1.49 | 4.1 |
+| ss_hot | 17.7 | 13.4 | 0.27 | 4.0 |
+| ff_cold | 13.1 | 10.2 | 0.42 | 2.5 |
 
 The shoot-through is an upper bound: it also counts a stack node sharing its charge with the output as
 the stack turns off. There is no static path from VDDL to VSS, because each gate's pull-up pair holds
@@ -174,27 +197,18 @@ The band at every corner, VDDL as made against the floor and the both-off limit:
 
 | corner | floor, mV | VDDL at rest | lowest, all toggling | shift at 30 uA | 3 sigma | margin | both-off: drive above off level |
 |---|---|---|---|---|---|---|---|
-| tt | 337 (E2: 349) | 449 | 426 | 18 | 17 | 72 | 57 |
-| ss_cold | 269 (E2: 273) | 351 | 335 | 16 | 17 | 49 | 58 |
-| ss_hot | 399 (E2: 411) | 535 | 507 | 22 | 17 | 91 | 78 |
-| ff_cold | 286 (E2: 291) | 380 | 361 | 15 | 17 | 58 | 44 |
-| sf_cold | 282 | 357 | 335 (est.) | 16 | 17 | 35 | 60 |
-| sf_hot | 412 (E2: 428) | 544 | 513 (est.) | 22 | 17 | 83 | 76 |
-| fs_cold | 273 | 348 | 325 (est.) | 16 | 17 | 35 | 56 |
-| fs_hot | 403 (E2: 416) | 534 | 503 (est.) | 21 | 17 | 82 | 74 |
-| ff_hot_low | 416 | 541 | 509 (est.) | 21 | 17 | 75 | 72 |
-| ss_bcs_cold | 269 | 352 | 329 (est.) | 16 | 17 | 43 | 58 |
-| ff_wcs_hot | 416 (E2: 435) | 578 | 546 (est.) | 21 | 17 | 113 | 55 |
+| tt | 337 (E2: 349) | 449 | 430 | 18 | 17 | 63 | 54 |
+| ss_cold | 269 (E2: 273) | 351 | 337 | 16 | 17 | 47 | 54 |
+| ss_hot | 399 (E2: 411) | 535 | 512 | 22 | 17 | 83 | 72 |
+| ff_cold | 286 (E2: 291) | 380 | 363 | 15 | 17 | 55 | 36 |
 
 Floor is the latch bench's floor_mv (the same definition as E2's, with the on switch's drain at 0 V;
-E2's figures are 4 to 19 mV higher, and the margin takes the higher of the two). VDDL is vddl_gen's output at rest in the switch_node bench, and
+E2's figures are 3 to 12 mV higher). VDDL is vddl_gen's output at rest in the switch_node bench, and
 "lowest" is the lowest VDDL with all 19 cells toggling every period (the vddl_droop row, which takes
 the fall below rest over the whole record, so it holds the droop of each event and most of the shift
 with activity). The shift in steady state under 30 uA of load is the latch bench's vddl_load_shift_mv.
 3 sigma is the LSB switch's V_T spread (0.8u x 0.18u, A_VT 2.2 mV um: 5.8 mV sigma), which moves its
 leakage as much as VDDL would. The margin is lowest - 3 sigma - floor, and it must stay positive.
-Where the crossed corners' switch_node run is missing, "lowest" is estimated from the latch bench as
-rest - shift - one event's droop (est.).
 The both-off column is the more-on switch's least drive above the off level in the latch bench: the
 ceiling is still that far off.
 
@@ -216,10 +230,10 @@ junctions, low-swing driver), pV s:
 
 | corner | glitch_pvs | 15->16 | 16->15 | 127->128 | 128->127 | 239->240 | 240->239 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.44 | 0.44 | 0.35 | 0.04 | -0.07 | -0.44 | -0.43 |
-| ss_cold | 0.62 | 0.45 | 0.42 | -0.04 | -0.09 | -0.62 | -0.53 |
-| ss_hot | 0.65 | 0.65 | 0.43 | 0.10 | -0.14 | -0.58 | -0.64 |
-| ff_cold | 0.37 | 0.34 | 0.34 | 0.01 | 0.00 | -0.37 | -0.29 |
+| tt | 0.43 | 0.43 | 0.34 | 0.05 | -0.06 | -0.42 | -0.41 |
+| ss_cold | 0.59 | 0.42 | 0.39 | -0.03 | -0.08 | -0.59 | -0.49 |
+| ss_hot | 0.61 | 0.61 | 0.41 | 0.10 | -0.12 | -0.53 | -0.59 |
+| ff_cold | 0.36 | 0.33 | 0.33 | 0.01 | 0.00 | -0.36 | -0.28 |
 
 The row (<= 1 pV s) is met at every corner. The glitch is the transition itself. Each pick splits into
 a part s that keeps its sign in both directions, half the sum of a -> b and b -> a, positive near code 16
@@ -233,7 +247,7 @@ so its current follows its gate later than a unary cell's unless its gate leads 
 The binary cells' dummy gate load (XdumP3..0, XdumN3..0 in dac_array) sets how far their gates lead.
 With the full-swing driver half of the missing switch width was best. The low-swing driver's rising
 gate is slower (pull-up from VDDL) and its delay depends more on the load, so the balance moved. At
-ss_cold, the worst corner, on variant decks of this bench:
+ss_cold, the worst corner, on variant decks of this bench (pull-up inverters 0.4u/0.3u, MIM 30u):
 
 | binary dummies | glitch_pvs | 15->16 | 16->15 | 239->240 | 240->239 | x of 15 <-> 16 |
 |---|---|---|---|---|---|---|
@@ -243,7 +257,8 @@ ss_cold, the worst corner, on variant decks of this bench:
 | 0.7 of the missing width | 0.62 | 0.45 | 0.42 | -0.62 | -0.53 | 0.02 |
 
 So 0.7 of the missing width was taken (B3 4.5u, B2 6.7u, B1 7.8u, B0 8.4u). At tt the same three read
-0.68 (half, earlier extraction), 0.64 (full) and 0.44 pV s. The first release's full-swing driver
+0.68 (half, earlier extraction), 0.64 (full) and 0.44 pV s. The table above is from the final
+sizing (inverters 0.5u/0.25u, MIM 36u). The first release's full-swing driver
 read 0.72, 0.81, 0.85 and 0.64 pV s at the four corners on the earlier merged extraction.
 
 ## Bias lines
@@ -313,7 +328,7 @@ picoseconds.
 
 | run | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| skew, no mismatch, ps | 3.1 | 3.2 | 4.6 | 1.8 |
+| skew, no mismatch, ps | 3.1 | 3.4 | 4.7 | 1.9 |
 | skew over mismatch seeds 1 to 5, ps | 7.7, 7.2, 6.8, 7.2, 8.6 | | | |
 
 (`signoff sim signoff/finstep.toml switch_node --corner tt`, which runs the 5 seeds of skew_mismatch
@@ -328,7 +343,7 @@ kit's Magic extraction rules (18 aF/um2 of area, 35 aF/um of fringe per edge, pl
 and rises in 144 ps (10-90 %). The latch drivers' delay follows these edges, their crossing does not.
 The net is lumped in the netlists. By hand, a 1 um wide spine (about 20 ohm at 0.1 ohm/sq) driven at its
 centre has an Elmore delay under 5 ps to its ends, which a drawn clock net must confirm. In the
-transient, the nominal skew is 1.8 to 4.6 ps over the four corners, most of it between the unary and
+transient, the nominal skew is 1.9 to 4.7 ps over the four corners, most of it between the unary and
 the binary cells, whose dummy gate load is 0.7 of the missing width (Glitch).
 
 The logic is timed on its routed layout by the kit's stock OpenROAD flow (`make flow`, that is
@@ -362,9 +377,9 @@ over the four corners. Pole: 1/(2 pi x 276 ohm x 2.179 pF) = 265 MHz at ss_hot (
 from VDDA), latch drivers, vddl_gen and clock 0.7 mW, logic 0.6 mW. Measured by the wideband bench
 over both sequences.
 
-vddl_gen draws 63.0 uA from VDDD at tt at rest (latch bench, i_vddl_gen_ua; 55 to 64 uA over the
+vddl_gen draws 63.1 uA from VDDD at tt at rest (latch bench, i_vddl_gen_ua; 55 to 64 uA over the
 four corners), of which 39.2 uA is the follower's bias and 15.7 uA its two mirror branches. The gate
-charge it delivers comes on top: 19 drivers x 15.0 fC x 100 MHz = 28.6 uA with every bit toggling,
+charge it delivers comes on top: 19 drivers x 15.1 fC x 100 MHz = 28.7 uA with every bit toggling,
 half that on random codes, so vddl_gen stays under 100 uA at tt (92 uA at most, 0.11 mW). The
 output stage swings the switch gates by VDDL instead of VDDD, so a driver's own energy falls: 95 fJ
 a toggling period and 16 fJ a held one from VDDD at tt (latch bench), against 111 and 16 fJ
