@@ -40,7 +40,7 @@ build/netlist/finstep_logic.spice: rtl/finstep_logic.sv rtl/thermo_decoder.sv sc
 stimulus:
 	python3 -m finstep.codes --write stimulus
 
-# The latch driver's own bench at tt (crossing, switch node, delay, energy, both switches off)
+# The latch driver's own bench at tt on vddl_gen (crossing, both switches off, VDDL against the floor, charge per event)
 latch-bench: netlists
 	signoff sim --out build/latch_bench signoff/finstep.toml latch_driver --corner tt
 
