@@ -146,15 +146,15 @@ limits, array extracted with its drawn junctions), with the final stage:
 
 | row (limit) | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| headroom, mV (>= 50) | - | - | - | - | - | - | - |
-| rout, Mohm (>= 0.7) | - | - | - | - | - | - | - |
+| headroom, mV (>= 50) | 83 | 106 | 69 | 84 | 107 | 62 | 201 |
+| rout, Mohm (>= 0.7) | 7.38 | 5.07 | 8.03 | 6.62 | 4.20 | 8.31 | 4.16 |
 | switch node, mV (<= 30) | - | - | - | - | - | - | - |
 | VDDL droop, mV (<= 30) | - | - | - | - | - | - | - |
 | skew, ps (<= 20) | - | - | - | - | - | - | - |
 | glitch, pV s (<= 1) | - | - | - | - | - | - | - |
-| both_off (= 0) | - | - | - | - | - | - | - |
-| latch logic errors (= 0) | - | - | - | - | - | - | - |
-| gates mismatches (= 0) | - | - | - | - | - | - | - |
+| both_off (= 0) | 0 | 0 | 0 | - | - | - | - |
+| latch logic errors (= 0) | 0 | 0 | 0 | - | - | - | - |
+| gates mismatches (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | - |
 | array INL without mismatch, LSB | - | - | - | - | - | - | - |
 
 ## VDDL
@@ -188,12 +188,16 @@ min(I_up, I_down), summed over both gates) and the rest, the driver's own output
 | ss_cold | 11.7 | 9.1 | 0.05 | 2.6 |
 | ss_hot | 17.7 | 13.4 | 0.27 | 4.0 |
 | ff_cold | 13.1 | 10.2 | 0.42 | 2.5 |
+| sf_cold | 12.3 | 9.5 | 0.10 | 2.6 |
+| sf_hot | 18.8 | 14.0 | 0.51 | 4.3 |
+| fs_cold | 11.6 | 9.1 | 0.19 | 2.3 |
 
 The shoot-through is an upper bound: it also counts a stack node sharing its charge with the output as
 the stack turns off. There is no static path from VDDL to VSS, because each gate's pull-up pair holds
 one slave node where its pull-down pair holds the inverse of that node.
 
-The band at every corner, VDDL as made against the floor and the both-off limit:
+The band at every corner and crossed corner (latch bench and switch_node bench of the same runs as
+above, the crossed corners from `make crossings`), VDDL as made against the floor and the both-off limit:
 
 | corner | floor, mV | VDDL at rest | lowest, all toggling | shift at 30 uA | 3 sigma | margin | both-off: drive above off level |
 |---|---|---|---|---|---|---|---|
@@ -201,14 +205,19 @@ The band at every corner, VDDL as made against the floor and the both-off limit:
 | ss_cold | 269 (E2: 273) | 351 | 337 | 16 | 17 | 47 | 54 |
 | ss_hot | 399 (E2: 411) | 535 | 512 | 22 | 17 | 83 | 72 |
 | ff_cold | 286 (E2: 291) | 380 | 363 | 15 | 17 | 55 | 36 |
+| sf_cold | 282 | 357 | 337 (est.) | 16 | 17 | 37 | 55 |
+| sf_hot | 412 (E2: 428) | 543 | 515 (est.) | 22 | 17 | 69 | 63 |
+| fs_cold | 273 | 348 | 327 (est.) | 15 | 17 | 36 | 52 |
 
 Floor is the latch bench's floor_mv (the same definition as E2's, with the on switch's drain at 0 V;
-E2's figures are 3 to 12 mV higher). VDDL is vddl_gen's output at rest in the switch_node bench, and
+E2's figures are 4 to 19 mV higher, and the margin takes the higher of the two). VDDL is vddl_gen's output at rest in the switch_node bench, and
 "lowest" is the lowest VDDL with all 19 cells toggling every period (the vddl_droop row, which takes
 the fall below rest over the whole record, so it holds the droop of each event and most of the shift
 with activity). The shift in steady state under 30 uA of load is the latch bench's vddl_load_shift_mv.
 3 sigma is the LSB switch's V_T spread (0.8u x 0.18u, A_VT 2.2 mV um: 5.8 mV sigma), which moves its
 leakage as much as VDDL would. The margin is lowest - 3 sigma - floor, and it must stay positive.
+Where a crossed corner's switch_node run is missing, "lowest" is estimated from the latch bench as
+rest - shift - one event's droop (est.).
 The both-off column is the more-on switch's least drive above the off level in the latch bench: the
 ceiling is still that far off.
 
@@ -329,12 +338,12 @@ picoseconds.
 | run | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | skew, no mismatch, ps | 3.1 | 3.4 | 4.7 | 1.9 |
-| skew over mismatch seeds 1 to 5, ps | 7.7, 7.2, 6.8, 7.2, 8.6 | | | |
+| skew over mismatch seeds 1 to 5, ps | 6.8, 6.9, 6.7, 7.1, 8.2 | | | |
 
 (`signoff sim signoff/finstep.toml switch_node --corner tt`, which runs the 5 seeds of skew_mismatch
-beside the plain tt run; the other corners with `--samples 0`.) The worst seed reads 8.6 ps
-against 20. Mismatch puts the skew at 6.8 to 8.6 ps, twice the nominal spread or more, so a drawn clock spine (roadmap) must
-keep its own share under about 8 ps.
+beside the plain tt run; the other corners with `--samples 0`.) The worst seed reads 8.2 ps
+against 20. Mismatch puts the skew at 6.7 to 8.2 ps, twice the nominal spread or more, so a drawn clock spine (roadmap) must
+keep its own share under about 10 ps.
 
 The clock buffer is the kit's sg13g2_buf_16. Its net CLKL carries the 19 latch clock inputs of 15 fF
 each (latch driver bench, c_clk_ff) and about 200 um of Metal2 spine, estimated at 0.2 fF/um from the
