@@ -332,7 +332,7 @@ binary cells' lighter gates. The skew row reads that nominal spread at every cor
 clock net and identical drivers, so it can hardly fail (design review F7). The row skew_mismatch runs
 the same bench at tt with the kit's mismatch drawn for every device (each driver is its own instance,
 so each draws apart) over 5 fixed seeds, which is where a real spread would come from: the drivers'
-delay is 180 to 270 ps from CLKL to the crossing (latch bench), and a few per cent of it is several
+delay is 120 to 270 ps from its CLK input to the crossing (latch bench), and a few per cent of it is several
 picoseconds.
 
 | run | tt | ss_cold | ss_hot | ff_cold |
