@@ -11,6 +11,7 @@
 # make crossings     the crossed corners (sf, fs, ff at 1.08 V, passives against transistors), outside CI
 # make flow          the logic through the stock OpenROAD flow: slack at the slow and fast corners, DRC
 # make model         the behavioural model bench at ss_cold and ss_hot
+# make model-sine    a transistor sine near fs/3 against the model (SINE_CORNER, default ss_hot)
 
 CELLS := latch_driver sw_pair cs_array bias_mirror rload
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -103,6 +104,13 @@ crossings: netlists logic-netlist build/extract/cs_array.spice
 .PHONY: flow
 flow:
 	python3 scripts/flow.py
+
+# A transistor sine of 256 symbols near fs/3 (bin 83) against the model at a slow corner, outside CI:
+# HD2, HD3 and SFDR of both after a per-phase line in the code (three ngspice at once)
+.PHONY: model-sine
+SINE_CORNER ?= ss_hot
+model-sine: deps netlists extract
+	signoff sim --out build/model_sine/$(SINE_CORNER) signoff/finstep.toml model_sine --corner $(SINE_CORNER)
 
 # The behavioural model at the slow corners: its own .op, .noise and dac_core transients (three ngspice a corner)
 .PHONY: model

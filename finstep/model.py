@@ -146,44 +146,55 @@ def inl_yield(static, sigma, units, draws=YIELD_DRAWS, seed=YIELD_SEED, inl_limi
 
 # --------------------------------------------------------------------------------------------- dynamic
 # On the T/20 grid (symbol j, phase r):
-#     y[j, r] = Y(c_j) + b[r] + sum_{m < M} sum_q A_q[j - m] (g_q(xbar_{j-m})[m, r] - 1)
-# q is a cell class (unary, B3..B0) and a direction (rise: to OUTP), b the periodic offset and g_q the
-# class's step response normalised from 0 to 1, calibrated at three base codes and taken piecewise linear
-# in xbar_j = ((c_j + c_{j-1}) / 2 - 127.5) / 127.5 between them: a switching cell's common-source node
-# steps by an amount that depends on which output is high. The unary shape adds D_q(n_j)[m, r], piecewise
-# linear in the number n_j of unary cells that switch together that way (0 for one cell), from steps of
-# 8 and 15 cells about mid-code. A_q[j] is the part of the step Y(c_j) - Y(c_{j-1}) that class q carries:
-# each switching cell k carries s_k a_k (s_k = +1 or -1, a_k its step at mid-code) and a share of the rest
-# in proportion to a_k.
+#     y[j, r] = Y(c_j) + b[r] + sum_{m < M} sum_q A_q[j - m] (g_q(j - m)[m, r] - 1)
+# q is a cell class (unary, B3..B0) and a direction (rise: to OUTP), b the periodic offset and g_q the class's
+# step response normalised from 0 to 1. A switching cell's common-source node steps by an amount that depends
+# on the output voltages, so the shape depends on where the output starts, x_s = x(c_{j-1}), and where it
+# ends, x_e = x(c_j), with x(c) = (c - 127.5) / 127.5. The unary shape is quadratic in both:
+#     g = G0 + x_s G1 + x_e G2 + x_s^2 G3 + x_s x_e G4 + x_e^2 G5
+# fitted to one cell's steps at three base codes and to steps of 7 to 15 cells between mid-code, either side
+# and about it. A binary cell only ever steps alone in the calibration, so its shape is the mean along the
+# output's path of a shape quadratic in x, from its steps at the three bases:
+#     g = G0 + m1 G1 + m2 G2,   m1 = (x_s + x_e) / 2,   m2 = (x_s^2 + x_s x_e + x_e^2) / 3
+# A_q[j] is the part of the step Y(c_j) - Y(c_{j-1}) that class q carries: each switching cell k carries
+# s_k a_k (s_k = +1 or -1, a_k its step at mid-code) and a share of the rest in proportion to a_k.
 
 def cell_classes(cells=runs.CELLS):
     return [runs.cell_class(cell) for cell in range(cells)]
 
 
+def normalised(code):
+    return (np.asarray(code, dtype=float) - 127.5) / 127.5
+
+
+def path_terms(start, end):
+    """(symbols, 3): 1, m1 and m2 of the paths from code start to code end."""
+    x_s, x_e = normalised(start), normalised(end)
+    return np.stack([np.ones_like(x_s), (x_s + x_e) / 2, (x_s ** 2 + x_s * x_e + x_e ** 2) / 3], axis=-1)
+
+
+def end_terms(start, end):
+    """(symbols, 6): 1, x_s, x_e, x_s^2, x_s x_e and x_e^2."""
+    x_s, x_e = normalised(start), normalised(end)
+    return np.stack([np.ones_like(x_s), x_s, x_e, x_s ** 2, x_s * x_e, x_e ** 2], axis=-1)
+
+
+TERMS = {3: path_terms, 6: end_terms}
+
+
 @dataclass
 class Dynamics:
-    """Step responses {(class, direction): (xbar (bases,), g (bases, M, R))}, b (R,), a_k, and the shape's
-    change with the number of cells switching together {(class, direction): (cells (knots,), D (knots, M, R))}."""
+    """Step shapes {(class, direction): G (3 or 6, M, R)} (path_terms or end_terms), b (R,) and a_k."""
     steps: dict
     offset: np.ndarray
     amplitude: np.ndarray
-    crowd: dict = field(default_factory=dict)
 
     @classmethod
     def ideal(cls, amplitude):
-        flat = (np.array([-1.0, 1.0]), np.ones((2, M, R)))
+        flat = np.zeros((3, M, R))
+        flat[0] = 1.0
         steps = {(name, way): flat for name in runs.CLASSES for way in runs.DIRECTIONS}
         return cls(steps, np.zeros(R), np.asarray(amplitude, dtype=float))
-
-
-def base_weights(bases, xbar):
-    """(symbols, bases) weights of a piecewise-linear interpolation, extended linearly past both ends."""
-    segment = np.clip(np.searchsorted(bases, xbar) - 1, 0, len(bases) - 2)
-    t = (xbar - bases[segment]) / (bases[segment + 1] - bases[segment])
-    weights = np.zeros((len(xbar), len(bases)))
-    weights[np.arange(len(xbar)), segment] = 1 - t
-    weights[np.arange(len(xbar)), segment + 1] = t
-    return weights
 
 
 def response(levels, dynamics, stream, bits=runs.BITS):
@@ -198,37 +209,41 @@ def response(levels, dynamics, stream, bits=runs.BITS):
     total = weight.sum(axis=1)
     rest = np.divide(delta - signed.sum(axis=1), total, out=np.zeros(len(stream)), where=total > 0)
     share = signed + rest[:, None] * weight
-    middle = (stream + np.concatenate([stream[:1], stream[:-1]])) / 2
-    xbar = (middle - 127.5) / 127.5
+    previous = np.concatenate([stream[:1], stream[:-1]])
     y = target[:, None] + dynamics.offset[None, :]
     classes = np.array(cell_classes(states.shape[1]))
-    for (name, way), (bases, shapes) in dynamics.steps.items():
+    for (name, way), shapes in dynamics.steps.items():
         moving = (classes == name)[None, :] & (flips == (1 if way == "rise" else -1))
         carried = np.sum(np.where(moving, share, 0.0), axis=1)
-        parts = [(carried[:, None] * base_weights(bases, xbar), shapes - 1)]
-        if (name, way) in dynamics.crowd:
-            cells, changes = dynamics.crowd[(name, way)]
-            parts.append((carried[:, None] * base_weights(cells, moving.sum(axis=1).astype(float)), changes))
-        for weights, kernels in parts:
-            for m in range(M):
-                y[m:] += weights[:len(stream) - m] @ kernels[:, m]
+        weights = carried[:, None] * TERMS[len(shapes)](previous, stream)
+        kernels = shapes - np.eye(len(shapes))[0][:, None, None]
+        for m in range(M):
+            y[m:] += weights[:len(stream) - m] @ kernels[:, m]
     return y
 
 
-def _step(y_cal, start, expected, what):
-    """g of the step at window start, normalised by the settled levels before and after it."""
-    before, after = y_cal[start - 1], y_cal[start + M - 1]
-    size = after.mean() - before.mean()
-    if not 0.5 < size / expected < 2:
-        raise BenchError(f"the {what} step reads {size * 1e3:.3f} mV, {expected * 1e3:.2f} mV expected:"
-                         " a cell did not switch")
-    return (y_cal[start:start + M] - before[None, :]) / size
+def step_pair(y_cal, start, expected, what):
+    """g of the rise at window start and of the fall M windows later, each normalised by its settled levels.
+    The base still drifts after the move that reached it: the drift is taken as a line through the base
+    level before the rise and after the fall (the same code) and taken out of both steps."""
+    before, back = y_cal[start - 1], y_cal[start + 2 * M - 1]
+    slope = float(np.mean(back - before)) / (2 * M)
+    window = y_cal[start:start + 2 * M] - slope * np.arange(1, 2 * M + 1)[:, None]
+    shapes = []
+    for low, high, sign, way in ((before, window[M - 1], 1, "rise"), (window[M - 1], before, -1, "fall")):
+        size = high.mean() - low.mean()
+        if not 0.5 < size / (sign * expected) < 2:
+            raise BenchError(f"the {what} {way} reads {size * 1e3:.3f} mV, {sign * expected * 1e3:.2f} mV"
+                             " expected: a cell did not switch")
+        part = window[:M] if way == "rise" else window[M:]
+        shapes.append((part - low[None, :]) / size)
+    return shapes[0], shapes[1], slope
 
 
 def calibrate(records):
-    """Dynamics from the calibration decks' windows {deck: (symbols, R)}: g of each class both ways at each
-    base, the unary shape's change with the cells switching together, and b at code 128."""
-    found, settle, crowd, offset = {}, {}, {}, None
+    """Dynamics' shapes from the calibration decks' windows {deck: (symbols, R)}, b at code 128, and the
+    settling and drift figures."""
+    found, settle, offset = {}, {}, None
     for deck, classes in runs.CAL_DECKS.items():
         schedule, where = runs.calibration_codes(classes)
         y_cal = records[deck]
@@ -237,33 +252,28 @@ def calibrate(records):
         if offset is None:
             base = y_cal[runs.CAL_LEAD - 4:runs.CAL_LEAD].mean(axis=0)
             offset = base - base.mean()
-        for name in classes:
-            for base_name in runs.BASES:
-                low = runs.base_code(name, base_name)
-                xbar = (low + runs.CAL_STEP[name] / 2 - 127.5) / 127.5
-                rising = where[(name, base_name)]
-                for way, sign, start in (("rise", 1, rising), ("fall", -1, rising + M)):
-                    g = _step(y_cal, start, sign * runs.CAL_STEP[name] * LSB_V, f"{name} {way} at code {low}")
-                    found.setdefault((name, way), []).append((xbar, g))
-                    settle[f"{name}_{way}_{base_name}"] = float(abs(g[M - 2].mean() - 1))
-        if "unary" not in classes:
-            continue
-        for way, sign in (("rise", 1), ("fall", -1)):
-            entries = sorted(found[("unary", way)], key=lambda entry: entry[0])
-            bases, shapes = np.array([e[0] for e in entries]), np.array([e[1] for e in entries])
-            changes = [np.zeros((M, R))]
-            for cells, (low, high) in runs.CROWDS.items():
-                start = where[("unary", cells)] + (0 if way == "rise" else M)
-                g = _step(y_cal, start, sign * (high - low) * LSB_V, f"{cells}-cell unary {way}")
-                xbar = ((low + high) / 2 - 127.5) / 127.5
-                changes.append(g - np.tensordot(base_weights(bases, np.array([xbar]))[0], shapes, axes=1))
-                settle[f"unary_{way}_{cells}"] = float(abs(g[M - 2].mean() - 1))
-            crowd[("unary", way)] = (np.array([1.0, *runs.CROWDS]), np.array(changes))
-    steps = {}
-    for key, entries in found.items():
-        entries.sort(key=lambda entry: entry[0])
-        steps[key] = (np.array([entry[0] for entry in entries]), np.array([entry[1] for entry in entries]))
-    return steps, offset, settle, crowd
+        pairs = [((name, base_name), runs.base_code(name, base_name), runs.CAL_STEP[name])
+                 for name in classes for base_name in runs.BASES]
+        if "unary" in classes:
+            pairs += [(("unary", low, high), low, high - low) for low, high in runs.WIDE_STEPS]
+        for key, low, step in pairs:
+            rise, fall, slope = step_pair(y_cal, where[key], step * LSB_V, f"{key[0]} step {low}-{low + step}")
+            label = "_".join(str(part) for part in key)
+            for way, g, path in (("rise", rise, (low, low + step)), ("fall", fall, (low + step, low))):
+                found.setdefault((key[0], way), []).append((path, g))
+                settle[f"{label}_{way}"] = float(abs(g[M - 2].mean() - 1))
+            settle[f"{label}_drift_lsb"] = float(slope * 2 * M / LSB_V)
+    return {key: solve_shapes(entries) for key, entries in found.items()}, offset, settle
+
+
+def solve_shapes(entries):
+    """G from the steps' ((start, end), g (M, R)): end_terms where there are wide steps, else path_terms."""
+    terms = end_terms if len(entries) > 3 else path_terms
+    basis = np.array([terms(*path) for path, _ in entries])
+    if len(entries) < basis.shape[1] or np.linalg.cond(basis) > 1e4:
+        raise BenchError(f"the calibration's {len(entries)} steps do not fix the shape's {basis.shape[1]} terms")
+    g = np.array([shape for _, shape in entries]).reshape(len(entries), -1)
+    return np.linalg.lstsq(basis, g, rcond=None)[0].reshape(basis.shape[1], M, R)
 
 
 # ------------------------------------------------------------------------------------------ spectrum
@@ -338,6 +348,11 @@ def check_noise(totals, static, temp_c):
     return ratios
 
 
+def calibration_records(folder):
+    return {deck: runs.read_transient(Path(folder) / f"{deck}.txt", len(runs.calibration_codes(classes)[0]))
+            for deck, classes in runs.CAL_DECKS.items()}
+
+
 def build_static(folder):
     volts, cells, load, unit = runs.read_op(folder)
     static = Static(volts, cells, load)
@@ -370,17 +385,16 @@ def post(folder, header_text, full=True):
     if full:
         totals = runs.read_noise(folder)
         ratios = check_noise(totals, static, corner_temperature(header_text))
-        y_cal = {deck: runs.read_transient(folder / f"{deck}.txt", len(runs.calibration_codes(classes)[0]))
-                 for deck, classes in runs.CAL_DECKS.items()}
+        y_cal = calibration_records(folder)
         y_transistor = runs.read_transient(folder / "c.txt", codes.N_SYMBOLS)
     figures, sigma = static_figures(static, unit, units, kit)
     details = {"unit": unit, "units": units.tolist(), "kit": kit, "volts": static.volts.tolist(),
                "cell_amps": static.cell_amps.tolist(), "load_amps": static.load_amps.tolist()}
     if not full:
         return figures, details
-    steps, offset, settle, crowd = calibrate(y_cal)
+    steps, offset, settle = calibrate(y_cal)
     levels = static.levels()[0]
-    dynamics = Dynamics(steps, offset, static.amplitudes(), crowd)
+    dynamics = Dynamics(steps, offset, static.amplitudes())
     stream = codes.applied("c")[0]
     rows = codes.fitted_rows()
     y_model = response(levels, dynamics, stream)
@@ -405,10 +419,7 @@ def post(folder, header_text, full=True):
         "amplitude_v": dynamics.amplitude.tolist(),
         "offset_lsb": (offset / LSB_V).tolist(),
         "offset_pp_lsb": float(np.ptp(offset) / LSB_V),
-        "steps": {f"{name}_{way}": {"xbar": bases.tolist(), "g": shapes.reshape(len(bases), -1).tolist()}
-                  for (name, way), (bases, shapes) in steps.items()},
-        "crowd": {f"{name}_{way}": {"cells": cells.tolist(), "change": changes.reshape(len(cells), -1).tolist()}
-                  for (name, way), (cells, changes) in crowd.items()},
+        "steps": {f"{name}_{way}": shapes.reshape(len(shapes), -1).tolist() for (name, way), shapes in steps.items()},
         "step_time_s": (np.arange(M * R) * codes.DT).tolist(),
         "settle": settle,
         "sfdr_draws_dbc": draws.tolist(),

@@ -40,12 +40,15 @@ SIM = {"method": "gear", "reltol": 1e-4, "max_step": 500e-12, "klu": True}
 # mid-code, low (OUTN high) and high (OUTP high), because a cell's transition depends on which output is high
 HOLD = codes.L
 CAL_LEAD = 8
-CAL_MOVE = HOLD                       # symbols that settle a move to the next base code
+# A move of 112-207 LSB to the next base leaves a slow tail: 10 to 22 symbols after a move to code 16 the
+# base still falls by about 0.002 LSB a symbol, which would bend the steps. That drift is fitted out
+# (model.calibrate), and 10 symbols of settling keep both calibration decks within the length of the C deck.
+CAL_MOVE = 10
 CAL_STEP = {"unary": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1}
 BASES = ("mid", "low", "high")
-# unary steps of several cells at once about mid-code, because a transition's shape depends on how many
-# unary cells switch together: {cells: (lower code, upper code)}
-CROWDS = {8: (64, 192), 15: (8, 248)}
+# unary steps of 7 to 15 cells at once, (lower code, upper code): a transition's shape depends on both its
+# start and its end code, so the wide steps go about mid-code and from mid-code to either side
+WIDE_STEPS = ((64, 192), (8, 248), (16, 128), (128, 240))
 CAL_DECKS = {"cal1": ("unary", "b3"), "cal2": ("b2", "b1", "b0")}     # run beside the C deck, each shorter
 
 
@@ -68,7 +71,7 @@ BITS = np.array([bits(code) for code in range(256)])          # (256, 19)
 
 def calibration_codes(classes=CLASSES):
     """The calibration schedule of those classes, and the symbol of each rising step: (class, base) and
-    ('unary', cells)."""
+    ('unary', lower code, upper code)."""
     schedule = [MID] * CAL_LEAD
     where = {}
 
@@ -83,8 +86,8 @@ def calibration_codes(classes=CLASSES):
             low = base_code(name, base)
             steps((name, base), low, low + CAL_STEP[name])
         if name == "unary":
-            for cells, (low, high) in CROWDS.items():
-                steps((name, cells), low, high)
+            for low, high in WIDE_STEPS:
+                steps((name, low, high), low, high)
     return np.array(schedule), where
 
 
@@ -250,8 +253,9 @@ def transient_deck(title, schedule, header, netlist, record, sim=SIM):
 
 # ----------------------------------------------------------------------------------------------- runs
 
-def write_and_run(folder, header, netlist, vddd, parts, sim=SIM):
-    """Write the decks of parts ('op', 'noise', 'cal1', 'cal2', 'c') into folder and run them side by side."""
+def write_and_run(folder, header, netlist, vddd, parts, sim=SIM, schedules=None):
+    """Write the decks of parts ('op', 'noise', 'cal1', 'cal2', 'c', or a name of schedules, {name: (title,
+    codes)}, whose deck records NAME.txt) into folder and run them side by side."""
     writers = {
         "op": lambda: op_deck(header, netlist, vddd),
         "noise": lambda: noise_deck(header, netlist, vddd),
@@ -262,14 +266,18 @@ def write_and_run(folder, header, netlist, vddd, parts, sim=SIM):
         writers[deck] = (lambda deck=deck, classes=classes: transient_deck(
             f"calibration steps of {', '.join(classes)}", calibration_codes(classes)[0], header, netlist,
             folder / f"{deck}.txt", sim))
+    for name, (title, schedule) in (schedules or {}).items():
+        writers[name] = (lambda name=name, title=title, schedule=schedule: transient_deck(
+            title, schedule, header, netlist, folder / f"{name}.txt", sim))
     decks = {}
     for name in parts:
         decks[name] = folder / f"model_{name}.sp"
         decks[name].write_text(writers[name]())
-        if name in ("c", *CAL_DECKS):
+        if name not in ("op", "noise"):
             check_start(decks[name])
     outputs = {"op": ["op_unit.txt", "op_none.txt", *(f"op_cell{cell}.txt" for cell in range(CELLS))],
-               "noise": ["noise_totals.txt"], "c": ["c.txt"], **{deck: [f"{deck}.txt"] for deck in CAL_DECKS}}
+               "noise": ["noise_totals.txt"], "c": ["c.txt"], **{deck: [f"{deck}.txt"] for deck in CAL_DECKS},
+               **{name: [f"{name}.txt"] for name in (schedules or {})}}
     for name in parts:
         for stale in outputs[name]:
             (folder / stale).unlink(missing_ok=True)

@@ -20,9 +20,10 @@ def linear_static(units=UNITS, bits=runs.BITS, unit_a=UNIT_A, ohms=LOAD_OHM):
 
 
 def known_steps(rng):
-    """Step responses of each class and direction as functions of xbar and of the number n of unary cells
-    switching together, g0 + xbar g1 + (n - 1) g2: 0 before a delay, then two poles, a glitch about the
-    step that grows with xbar, a faster unary step as n grows, and exactly 1 from the third window on."""
+    """Step responses of each class and direction: 0 before a delay, then two poles, a glitch about the step
+    that depends on the codes, and exactly 1 from the third window on. The unary shape is quadratic in the
+    start and end positions x_s, x_e (six shapes), a binary one in the path's means m1 and m2 of x and x^2
+    (three shapes)."""
     t = (np.arange(M * R) * codes.DT).reshape(M, R)
     steps = {}
     for index, key in enumerate((name, way) for name in runs.CLASSES for way in runs.DIRECTIONS):
@@ -31,15 +32,24 @@ def known_steps(rng):
         u = np.maximum(t - delay, 0)
         g0 = 1 - 0.8 * np.exp(-u / tau1) - 0.2 * np.exp(-u / tau2)
         g0[t < delay] = 0.0
-        g1 = np.where(np.abs(t - delay) < 0.6e-9, rng.uniform(-0.1, 0.1), 0.0) * np.ones_like(t)
-        g2 = np.where(key[0] == "unary", 0.01 * np.exp(-u / tau1) * (t >= delay), 0.0)
-        g0[2:], g1[2:], g2[2:] = 1.0, 0.0, 0.0           # settled within the calibration's moves between codes
-        steps[key] = (g0, g1, g2)
+        near = np.abs(t - delay) < 0.6e-9
+        count = 6 if key[0] == "unary" else 3
+        terms = [g0] + [np.where(near, rng.uniform(0.03, 0.1) * rng.choice([-1, 1]), 0.0) * np.ones_like(t)
+                        for _ in range(count - 1)]
+        for term in terms:
+            term[2:] = 0.0                                # settled within the calibration's moves
+        terms[0][2:] = 1.0
+        steps[key] = np.array(terms)
     return steps
 
 
-def xbar_of(stream, j):
-    return ((stream[j] + stream[j - 1]) / 2 - 127.5) / 127.5
+def shape_at(shapes, start, end):
+    """g of a step from code start to code end, written out term by term."""
+    x_s, x_e = (start - 127.5) / 127.5, (end - 127.5) / 127.5
+    if len(shapes) == 6:
+        return (shapes[0] + x_s * shapes[1] + x_e * shapes[2] + x_s ** 2 * shapes[3] + x_s * x_e * shapes[4]
+                + x_e ** 2 * shapes[5])
+    return shapes[0] + (x_s + x_e) / 2 * shapes[1] + (x_s ** 2 + x_s * x_e + x_e ** 2) / 3 * shapes[2]
 
 
 def synthetic(stream, steps, offset, units=UNITS, unit_a=UNIT_A, ohms=LOAD_OHM):
@@ -52,39 +62,49 @@ def synthetic(stream, steps, offset, units=UNITS, unit_a=UNIT_A, ohms=LOAD_OHM):
         for m in range(min(M, j + 1)):
             if j - m == 0:
                 continue
-            xbar = xbar_of(stream, j - m)
             flips = states[j - m] - states[j - m - 1]
-            together = {1: np.sum(flips[4:] > 0), -1: np.sum(flips[4:] < 0)}
             for cell in range(runs.CELLS):
                 flip = flips[cell]
                 if flip:
-                    g0, g1, g2 = steps[(runs.cell_class(cell), "rise" if flip > 0 else "fall")]
-                    g = g0[m] + xbar * g1[m] + (together[flip] - 1) * g2[m]
+                    shapes = steps[(runs.cell_class(cell), "rise" if flip > 0 else "fall")]
+                    g = shape_at(shapes, stream[j - m - 1], stream[j - m])[m]
                     y[j] += flip * 2 * ohms * units[cell] * unit_a * (g - 1)
     return y
 
 
-def test_model_from_known_steps_predicts_c_exactly():
+def drift(schedule, per_symbol):
+    """A base that drifts from the first move on (after the first step pair), per_symbol volts a symbol."""
+    first = runs.CAL_LEAD + 2 * M
+    clock = np.arange(len(schedule))[:, None] + np.arange(R)[None, :] / R - first
+    return per_symbol * np.maximum(clock, 0)
+
+
+def calibrated(steps, offset, per_symbol=0.0):
+    records = {deck: synthetic(runs.calibration_codes(classes)[0], steps, offset)
+               + drift(runs.calibration_codes(classes)[0], per_symbol) for deck, classes in runs.CAL_DECKS.items()}
+    return model.calibrate(records)
+
+
+def scaled(steps, factors):
+    return {key: shapes * np.array(factors[len(shapes)])[:, None, None] for key, shapes in steps.items()}
+
+
+@pytest.mark.parametrize("per_symbol", [0.0, 0.004 * fit.LSB_V])
+def test_model_from_known_steps_predicts_c_exactly(per_symbol):
     rng = np.random.default_rng(7)
     steps = known_steps(rng)
     offset = rng.normal(0, 0.3 * fit.LSB_V, R)
     offset -= offset.mean()
-    records = {deck: synthetic(runs.calibration_codes(classes)[0], steps, offset)
-               for deck, classes in runs.CAL_DECKS.items()}
-    found_steps, found_offset, settle, crowd = model.calibrate(records)
-    for key, (g0, g1, g2) in steps.items():
-        bases, shapes = found_steps[key]
-        assert len(bases) == 3 and np.all(np.diff(bases) > 0)
-        for xbar, g in zip(bases, shapes):
-            assert np.allclose(g, g0 + xbar * g1, atol=1e-9), key
-        if key[0] == "unary":
-            cells, changes = crowd[key]
-            assert np.allclose(changes, (cells[:, None, None] - 1) * g2[None], atol=1e-9), key
+    found_steps, found_offset, settle = calibrated(steps, offset, per_symbol)
+    for key, shapes in steps.items():
+        assert np.allclose(found_steps[key], shapes, atol=1e-9), key
     assert np.allclose(found_offset, offset, atol=1e-12)
+    # the drift over a step pair is reported, and fitted out above
+    assert settle["b2_low_drift_lsb"] == pytest.approx(2 * M * per_symbol / fit.LSB_V, abs=1e-9)
 
     static = linear_static()
     assert np.allclose(static.amplitudes(), 2 * LOAD_OHM * UNITS * UNIT_A, rtol=1e-9)
-    dynamics = model.Dynamics(found_steps, found_offset, static.amplitudes(), crowd)
+    dynamics = model.Dynamics(found_steps, found_offset, static.amplitudes())
     stream = codes.applied("c")[0]
     y_c = synthetic(stream, steps, offset)
     y_model = model.response(static.levels()[0], dynamics, stream)
@@ -93,19 +113,45 @@ def test_model_from_known_steps_predicts_c_exactly():
     sdr_model, sdr_c = fit.linear(y_model, stream, rows).sdr_db, fit.linear(y_c, stream, rows).sdr_db
     assert sdr_model == pytest.approx(sdr_c, abs=1e-6)
 
-    # a swapped edge, a mirrored base code or a missing crowd term moves the prediction far off
+    # a swapped edge, mirrored codes, start and end swapped or the quadratic terms left out move the prediction
     levels, amplitude = static.levels()[0], static.amplitudes()
     swapped = dict(found_steps)
     swapped[("unary", "rise")] = found_steps[("unary", "fall")]
     swapped[("unary", "fall")] = found_steps[("unary", "rise")]
-    mirrored = {key: (-bases[::-1], shapes) for key, (bases, shapes) in found_steps.items()}
-    for wrong in (model.Dynamics(swapped, found_offset, amplitude, crowd),
-                  model.Dynamics(mirrored, found_offset, amplitude, crowd),
-                  model.Dynamics(found_steps, found_offset, amplitude)):
-        off = model.response(levels, wrong, stream)
+    mirrored = scaled(found_steps, {6: [1, -1, -1, 1, 1, 1], 3: [1, -1, 1]})
+    flat = scaled(found_steps, {6: [1, 1, 1, 0, 0, 0], 3: [1, 1, 0]})
+    turned = dict(found_steps)
+    for way in runs.DIRECTIONS:
+        turned[("unary", way)] = found_steps[("unary", way)][[0, 2, 1, 5, 4, 3]]
+    for wrong in (swapped, mirrored, flat, turned):
+        off = model.response(levels, model.Dynamics(wrong, found_offset, amplitude), stream)
         assert np.sqrt(np.mean((off - y_c) ** 2)) > 0.01 * fit.LSB_V
     flipped = model.response(-static.levels()[0], dynamics, stream)
     assert np.sqrt(np.mean((flipped - y_c) ** 2)) > 10 * fit.LSB_V
+
+
+def test_a_step_times_xbar_squared_term_is_predicted():
+    """A shape whose only code dependence is m2 G2 = 0.1 m2 in the step's first window: a full-scale sine's
+    output follows it, and half of G2 misses it by about half."""
+    shapes = np.zeros((3, M, R))
+    shapes[0] = 1.0
+    shapes[0, 0] = np.linspace(0, 1, R)
+    shapes[2, 0] = 0.1
+    amplitude = np.ones(runs.CELLS)
+    levels = normalised_levels = (np.arange(256) - 127.5) / 127.5
+    stream = model.sine_codes(256, 83)[0]
+    steps = {(name, way): shapes for name in runs.CLASSES for way in runs.DIRECTIONS}
+    y = model.response(levels, model.Dynamics(steps, np.zeros(R), amplitude), stream)
+    previous = np.concatenate([stream[:1], stream[:-1]])
+    x_s, x_e = normalised_levels[previous], normalised_levels[stream]
+    step = x_e - x_s
+    expected = 0.1 * step * (x_s ** 2 + x_s * x_e + x_e ** 2) / 3
+    ideal = model.response(levels, model.Dynamics({k: s * np.array([1, 1, 0])[:, None, None]
+                                                     for k, s in steps.items()}, np.zeros(R), amplitude), stream)
+    assert np.allclose((y - ideal)[:, 0], expected, atol=1e-12)
+    half = {k: s * np.array([1, 1, 0.5])[:, None, None] for k, s in steps.items()}
+    missed = y - model.response(levels, model.Dynamics(half, np.zeros(R), amplitude), stream)
+    assert np.sqrt(np.mean(missed[:, 0] ** 2)) == pytest.approx(np.sqrt(np.mean(expected ** 2)) / 2, rel=1e-9)
 
 
 def hold(bin_index, count=model.SFDR_SYMBOLS):

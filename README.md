@@ -62,9 +62,9 @@ Other targets: `make netlists`, `make logic-netlist`, `make logic-tb`, `make lay
 `make latch-bench`, `make core-check`, `make stimulus`, `make flow` (the logic through OpenROAD) and
 `make model` (the model bench at ss_cold and ss_hot). Longer runs outside CI, whose results are in the
 error budget: `make numerics` (the simulator-settings ladder), `make crossings` (each block's shortest
-bench at seven crossed corners) and `make array-rc` (the supply drop across the array by an R-and-C
-extraction). One bench at one corner while designing: `signoff sim signoff/finstep.toml BENCH --corner
-tt`.
+bench at seven crossed corners), `make array-rc` (the supply drop across the array by an R-and-C
+extraction) and `make model-sine` (a transistor sine near fs/3 against the model at a slow corner). One
+bench at one corner while designing: `signoff sim signoff/finstep.toml BENCH --corner tt`.
 
 ## Results
 
