@@ -294,32 +294,90 @@ bench checks that each load resistor makes 0.5 to 2 times its 4kTR; it read 0.97
 The bench model builds the model at ss_cold and ss_hot from its own block runs on the extracted array:
 a .op of dac_array with each cell steered to OUTP in turn and OUTP held from 0 to 0.4 V, copies of one
 unit at the array's bias for g_m/I, the .noise run, and dac_core transients without the logic that hold
-the calibration steps (each class both ways at codes 16, 128 and 239 less the step, and 8 and 15 unary
-cells together). The transistors' run of the fresh sequence C goes beside them and is used only for the
-agreement row. The transients run at reltol 1e-4 (500 ps, gear, KLU): at the wideband's 1e-3 the
-simulator's own error in C is 0.33 LSB RMS against 1e-4 and lowers the transistors' SDR by 2.5 dB at
-ss_hot, which read 3.81 dB of disagreement there (Design failures, model).
+the calibration steps. Each class steps one cell both ways at codes 16, 128 and 239 less the step, and
+the unary class also steps 8 and 15 cells about mid-code (64 to 192, 8 to 248) and 7 cells from mid-code
+to either side (16 to 128, 128 to 240). The transistors' run of the fresh sequence C goes beside them and
+is used only for the agreement row. The transients run at reltol 1e-4 (500 ps, gear, KLU): at the
+wideband's 1e-3 the simulator's own error in C is 0.33 LSB RMS against 1e-4 and lowers the transistors'
+SDR by 2.5 dB at ss_hot, which read 3.81 dB of disagreement there (Design failures, model).
 
-Figures of the run of the README's table (`make test` in the work tree, 2026-12-20):
+A move of 112 to 207 LSB to the next base code leaves a slow tail in the output. After a move from 128
+to 16 it peaks at 0.018 LSB four symbols later and still falls by about 0.002 LSB a symbol 10 to 22
+symbols after the move, while moves upwards leave less than 0.004 LSB. Each step pair (rise, hold, fall,
+hold) therefore has the drift taken out as a line through the base level before the rise and after the
+fall, which are at the same code. Before this the bases were held 6 symbols and the drift (up to 0.02
+LSB across a pair) bent the step shapes. A unary step's shape is quadratic in the start and end codes
+(six shapes a direction, least squares over its seven calibration steps), because a wide step from or to
+the side of the range does not look like a narrow step at its midpoint. A binary cell's shape is the
+mean along the output's path of a shape quadratic in the code, fitted to its three one-cell steps.
+
+Figures of `signoff sim --out build/model_ss_hot signoff/finstep.toml model --corner ss_hot` and the same
+at ss_cold (2026-12-20, the array merged with its drawn junctions), with the earlier figures of the
+README's table in parentheses:
 
 | figure | ss_cold | ss_hot |
 |---|---|---|
 | g_m/I of a unit, /V | 13.08 | 9.62 |
 | sigma of a unit's current, % | 0.732 | 0.547 |
-| SDR of C, model / transistors, dB | 58.88 / 58.70 | 59.93 / 59.67 |
-| agreement, dB (row sdr_err, at most 1.5) | 0.18 | 0.26 |
-| SFDR near fs/3, worst of 30 draws (nominal), dBc | 62.38 (66.21) | 63.28 (66.28) |
+| SDR of C, model / transistors, dB | 59.86 / 59.41 (58.88 / 58.70) | 61.31 / 60.89 (59.93 / 59.67) |
+| agreement, dB (row sdr_err, at most 1.5) | 0.45 (0.18) | 0.42 (0.26) |
+| SFDR near fs/3, worst of 30 draws, dBc | 64.90 (62.38) | 67.22 (63.28) |
+| SFDR near fs/3 without drawn errors, dBc | 67.30 (66.21) | 67.30 (66.28) |
 | INL and DNL yield, 10,000 draws, % | 100 | 100 |
 | mid-code noise to fs/2, LSB RMS | 0.0170 | 0.0198 |
-| run, wall / CPU, min | 24.4 / 30.9 | 23.8 / 29.9 |
+| run, wall / CPU, min | 24.3 / 53.5 | 21.2 / 48.7 |
 
-The bench model_static repeats the .op part and the yield at all four corners in seconds (sigma 0.64 %
-at tt, 0.74 % at ff_cold, yield 100 % at every corner, nominal INL 0.0049 LSB and DNL 0.0095 LSB at tt,
-equal to the static bench's). The yield agrees with the static run's worst of 30 seeds (INL 0.120, DNL
-0.123 LSB), which sits far inside the limits. The SFDR's worst spur sits near DC and comes from the
-drawn errors; without them the SFDR is 66.2 dBc, set by the output-voltage dependence of the cells'
-currents and the code-dependent steps. The wideband fit's h3 share at ss_hot is -65.4 dB of the signal,
-within 1 dB of that nominal SFDR (review R10).
+Both runs shared the machine with other simulations (alone a corner took 12 to 13 min), so their wall
+times lie above the bench's 20 min budget and within its 30 min time-out. The bench model_static repeats the .op part and the yield at all four corners in seconds (sigma
+0.64 % at tt, 0.74 % at ff_cold, yield 100 % at every corner, nominal INL 0.0049 LSB and DNL 0.0095 LSB
+at tt, equal to the static bench's). The yield agrees with the static run's worst of 30 seeds, which sits
+far inside the limits.
+
+### Against a transistor sine
+
+`make model-sine SINE_CORNER=ss_hot` (the bench model_sine, outside CI) runs the model's own .op and
+calibration decks and, beside them, a transistor transient of a 256-symbol sine at bin 83 (near fs/3) on
+dac_core without the logic, driven at T and B through 50 ohm, after the sine's last 32 symbols. Both the
+transistors' and the model's outputs are reduced to their residue after a per-phase linear fit on the
+codes, a constant and h1 over the current and the previous code. This takes out the quantisation, which
+the previous code carries into the output through the settling: with the current code alone, spurs of
+the previous code's quantisation at -60.5 dBc set the SFDR of both. With three or more codes the fit
+takes up part of a real HD3 through the codes' quantisation (1.3 dB at three, 2 dB at six). HD2 and
+HD3 are the residue's bins at 2 and 3 times the carrier, folded below fs/2, in dBc of y's carrier.
+At ss_hot the calibration decks changed after the sine had run, so the model below comes from the block
+runs of the model bench above and the transistors from the sine of `make model-sine SINE_CORNER=ss_hot`,
+put together by `python3 -m finstep.model_sine --post DIR` (the transistors' sine does not depend on the
+calibration).
+
+| ss_hot, dBc | HD2 | HD3 | SFDR |
+|---|---|---|---|
+| transistors | -75.42 | -66.58 | 66.58 |
+| model | -77.60 | -72.34 | 72.34 |
+| earlier model (midpoint shapes) | -76.20 | -70.81 | 70.81 |
+
+The target, the model's HD3 within 2 dB of the transistors', is missed: the model reads HD3 5.8 dB low
+at ss_hot. The shape quadratic in start and end gives the smallest waveform difference of the forms
+tried (0.030 LSB RMS between the two residues, against 0.033 for the earlier model and 0.068 for shapes
+from the one-cell steps alone), but not the transistors' third harmonic. Attempts, all on the same ss_hot
+sine and calibration decks (the earlier model on decks with 14 symbols of settling):
+
+| shape of a unary step | drift fitted out | HD3, dBc | residue difference, LSB RMS |
+|---|---|---|---|
+| midpoint, piecewise linear over three bases, plus a term in the cells switching together | no | -70.81 | 0.033 |
+| path mean of a quadratic, from the three one-cell steps | yes | -75.46 | 0.070 |
+| the same | no | -69.75 | 0.068 |
+| path mean of a quadratic, all seven unary steps | yes | -75.12 | 0.062 |
+| quadratic in start and end, all seven unary steps (the model) | yes | -72.34 | 0.030 |
+| the same | no | -74.40 | 0.042 |
+| the same, start taken from the previous symbol's unsettled output | yes | -73.9 to -80.7 | 0.033 to 0.074 |
+
+The sine's transitions move up to 217 LSB (seven in ten more than 100), each before the bias and
+common-source nodes have recovered from the last, and the slow tail above follows every move. The model
+superposes single transitions, each within 6 symbols, so it holds neither; we take these as the likely
+cause, which is not shown yet. Its SFDR of 67.2 dBc at ss_hot is therefore optimistic by up to
+about 6 dB against the transistors' 66.6 dBc in the sine's residue, which still meets the stretch row's
+50 dBc with margin. The wideband fit's h3 share at ss_hot was -65.4 dB of the signal, within 1.2 dB of
+the transistors' residue HD3 (review R10).
 
 ## SDR split (review R7)
 
