@@ -23,6 +23,7 @@ M = runs.HOLD                          # symbols of each step response
 DEGREE = 3                             # I_k(V) and I_L(V) as polynomials in V
 FIT_TOLERANCE = 1e-4                   # of the largest current, the worst point off its polynomial
 NEWTON_STEPS = 12
+SHIFT_DEGREE = 3                       # the transients' settled levels against the .op's, in x
 
 SFDR_SYMBOLS = 4096
 SFDR_DRAWS = 30
@@ -146,9 +147,10 @@ def inl_yield(static, sigma, units, draws=YIELD_DRAWS, seed=YIELD_SEED, inl_limi
 
 # --------------------------------------------------------------------------------------------- dynamic
 # On the T/20 grid (symbol j, phase r):
-#     y[j, r] = Y(c_j) + b[r] + sum_{m < M} sum_q A_q[j - m] (g_q(j - m)[m, r] - 1)
+#     y[j, r] = Y(c_j) + S(c_j) + b[r] + sum_{m < M} sum_q A_q[j - m] (g_q(j - m)[m, r] - 1)
 # q is a cell class (unary, B3..B0) and a direction (rise: to OUTP), b the periodic offset and g_q the class's
-# step response normalised from 0 to 1. A switching cell's common-source node steps by an amount that depends
+# step response normalised from 0 to 1. S is a cubic in x through the calibration's settled levels less the
+# .op's, because the transients settle up to 0.03 LSB away from the .op with its ideal gate sources. A switching cell's common-source node steps by an amount that depends
 # on the output voltages, so the shape depends on where the output starts, x_s = x(c_{j-1}), and where it
 # ends, x_e = x(c_j), with x(c) = (c - 127.5) / 127.5. The unary shape is quadratic in both:
 #     g = G0 + x_s G1 + x_e G2 + x_s^2 G3 + x_s x_e G4 + x_e^2 G5
@@ -156,7 +158,7 @@ def inl_yield(static, sigma, units, draws=YIELD_DRAWS, seed=YIELD_SEED, inl_limi
 # and about it. A binary cell only ever steps alone in the calibration, so its shape is the mean along the
 # output's path of a shape quadratic in x, from its steps at the three bases:
 #     g = G0 + m1 G1 + m2 G2,   m1 = (x_s + x_e) / 2,   m2 = (x_s^2 + x_s x_e + x_e^2) / 3
-# A_q[j] is the part of the step Y(c_j) - Y(c_{j-1}) that class q carries: each switching cell k carries
+# A_q[j] is the part of the step (Y + S)(c_j) - (Y + S)(c_{j-1}) that class q carries: each switching cell k carries
 # s_k a_k (s_k = +1 or -1, a_k its step at mid-code) and a share of the rest in proportion to a_k.
 
 def cell_classes(cells=runs.CELLS):
@@ -184,10 +186,12 @@ TERMS = {3: path_terms, 6: end_terms}
 
 @dataclass
 class Dynamics:
-    """Step shapes {(class, direction): G (3 or 6, M, R)} (path_terms or end_terms), b (R,) and a_k."""
+    """Step shapes {(class, direction): G (3 or 6, M, R)} (path_terms or end_terms), b (R,), a_k, and the shift
+    of every code's settled level in the transients against the .op's (256,)."""
     steps: dict
     offset: np.ndarray
     amplitude: np.ndarray
+    shift: np.ndarray = field(default_factory=lambda: np.zeros(256))
 
     @classmethod
     def ideal(cls, amplitude):
@@ -202,7 +206,7 @@ def response(levels, dynamics, stream, bits=runs.BITS):
     stream = np.asarray(stream, dtype=int)
     states = bits[stream]
     flips = np.diff(states, axis=0, prepend=states[:1])                         # s_k at each symbol
-    target = levels[stream]
+    target = levels[stream] + dynamics.shift[stream]
     delta = np.diff(target, prepend=target[0])                                  # Y(c_j) - Y(c_{j-1})
     signed = flips * dynamics.amplitude
     weight = np.abs(flips) * np.abs(dynamics.amplitude)
@@ -264,6 +268,25 @@ def calibrate(records):
                 settle[f"{label}_{way}"] = float(abs(g[M - 2].mean() - 1))
             settle[f"{label}_drift_lsb"] = float(slope * 2 * M / LSB_V)
     return {key: solve_shapes(entries) for key, entries in found.items()}, offset, settle
+
+
+def settled_shift(records, levels):
+    """(256,) cubic in x(c) through the calibration's settled levels less the .op's Y(c): every symbol that
+    ends HOLD symbols at one code. The transients' levels differ from the .op's by up to 0.03 LSB (about
+    0.03 x - 0.06 x^3 at ss_hot), which the sine's third harmonic shows."""
+    held, found = [], []
+    for deck, classes in runs.CAL_DECKS.items():
+        schedule = runs.calibration_codes(classes)[0]
+        if records[deck].shape != (len(schedule), R):
+            raise BenchError(f"calibration deck {deck} holds {records[deck].shape[0]} windows, {len(schedule)} expected")
+        for j in range(M, len(schedule)):
+            if np.all(schedule[j - M + 1:j + 1] == schedule[j]):
+                held.append(schedule[j])
+                found.append(records[deck][j].mean() - levels[schedule[j]])
+    if len(set(held)) <= SHIFT_DEGREE + 2:
+        raise BenchError(f"the calibration holds {len(set(held))} codes, too few for the settled levels' cubic")
+    fitted = np.polynomial.polynomial.polyfit(normalised(held), found, SHIFT_DEGREE)
+    return np.polynomial.polynomial.polyval(normalised(np.arange(256)), fitted)
 
 
 def solve_shapes(entries):
@@ -394,7 +417,8 @@ def post(folder, header_text, full=True):
         return figures, details
     steps, offset, settle = calibrate(y_cal)
     levels = static.levels()[0]
-    dynamics = Dynamics(steps, offset, static.amplitudes())
+    shift = settled_shift(y_cal, levels)
+    dynamics = Dynamics(steps, offset, static.amplitudes(), shift)
     stream = codes.applied("c")[0]
     rows = codes.fitted_rows()
     y_model = response(levels, dynamics, stream)
@@ -419,6 +443,7 @@ def post(folder, header_text, full=True):
         "amplitude_v": dynamics.amplitude.tolist(),
         "offset_lsb": (offset / LSB_V).tolist(),
         "offset_pp_lsb": float(np.ptp(offset) / LSB_V),
+        "shift_lsb": (shift / LSB_V).tolist(),
         "steps": {f"{name}_{way}": shapes.reshape(len(shapes), -1).tolist() for (name, way), shapes in steps.items()},
         "step_time_s": (np.arange(M * R) * codes.DT).tolist(),
         "settle": settle,

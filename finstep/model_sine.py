@@ -63,8 +63,10 @@ def compare(folder):
     """{name: figure} and the two spectra from the block runs in folder."""
     folder = Path(folder)
     static, _, _ = model.build_static(folder)
-    steps, offset, settle = model.calibrate(model.calibration_records(folder))
-    dynamics = model.Dynamics(steps, offset, static.amplitudes())
+    records = model.calibration_records(folder)
+    steps, offset, settle = model.calibrate(records)
+    shift = model.settled_shift(records, static.levels()[0])
+    dynamics = model.Dynamics(steps, offset, static.amplitudes(), shift)
     stream, first, carrier = schedule()
     y_transistor = runs.read_transient(folder / "sine.txt", len(stream))[first:]
     y_model = model.response(static.levels()[0], dynamics, stream)[first:]

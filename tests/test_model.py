@@ -130,6 +130,28 @@ def test_model_from_known_steps_predicts_c_exactly(per_symbol):
     assert np.sqrt(np.mean((flipped - y_c) ** 2)) > 10 * fit.LSB_V
 
 
+def test_settled_levels_give_their_shift():
+    """Calibration records whose held levels sit 0.03 x - 0.06 x^3 LSB off the .op's give that cubic back,
+    and the model's still output moves by it."""
+    rng = np.random.default_rng(3)
+    steps = known_steps(rng)
+    static = linear_static()
+    levels = static.levels()[0]
+    x = (np.arange(256) - 127.5) / 127.5
+    shift = (0.03 * x - 0.06 * x ** 3) * fit.LSB_V
+    records = {}
+    for deck, classes in runs.CAL_DECKS.items():
+        schedule = runs.calibration_codes(classes)[0]
+        records[deck] = synthetic(schedule, steps, np.zeros(R)) + shift[schedule][:, None]
+    found = model.settled_shift(records, levels)
+    assert np.allclose(found, shift, atol=1e-6 * fit.LSB_V)
+    dynamics = model.Dynamics(model.Dynamics.ideal(static.amplitudes()).steps, np.zeros(R), static.amplitudes(), found)
+    still = model.response(levels, dynamics, np.full(10, 16))
+    assert np.allclose(still, levels[16] + shift[16], atol=1e-12)
+    with pytest.raises(model.BenchError):
+        model.settled_shift({deck: record[:runs.CAL_LEAD] for deck, record in records.items()}, levels)
+
+
 def test_a_step_times_xbar_squared_term_is_predicted():
     """A shape whose only code dependence is m2 G2 = 0.1 m2 in the step's first window: a full-scale sine's
     output follows it, and half of G2 misses it by about half."""
