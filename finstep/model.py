@@ -150,16 +150,17 @@ def inl_yield(static, sigma, units, draws=YIELD_DRAWS, seed=YIELD_SEED, inl_limi
 #     y[j, r] = Y(c_j) + S(c_j) + b[r] + sum_{m < M} sum_q A_q[j - m] (g_q(j - m)[m, r] - 1)
 # q is a cell class (unary, B3..B0) and a direction (rise: to OUTP), b the periodic offset and g_q the class's
 # step response normalised from 0 to 1. S is a cubic in x through the calibration's settled levels less the
-# .op's, because the transients settle up to 0.03 LSB away from the .op with its ideal gate sources. A switching cell's common-source node steps by an amount that depends
-# on the output voltages, so the shape depends on where the output starts, x_s = x(c_{j-1}), and where it
-# ends, x_e = x(c_j), with x(c) = (c - 127.5) / 127.5. The unary shape is quadratic in both:
+# .op's, because the transients settle up to 0.03 LSB away from the .op with its ideal gate sources.
+# A switching cell's common-source node steps by an amount that depends on the output voltages, so the
+# shape depends on where the output starts, x_s = x(c_{j-1}), and where it ends, x_e = x(c_j), with
+# x(c) = (c - 127.5) / 127.5. The unary shape is quadratic in both:
 #     g = G0 + x_s G1 + x_e G2 + x_s^2 G3 + x_s x_e G4 + x_e^2 G5
 # fitted to one cell's steps at three base codes and to steps of 7 to 15 cells between mid-code, either side
 # and about it. A binary cell only ever steps alone in the calibration, so its shape is the mean along the
 # output's path of a shape quadratic in x, from its steps at the three bases:
 #     g = G0 + m1 G1 + m2 G2,   m1 = (x_s + x_e) / 2,   m2 = (x_s^2 + x_s x_e + x_e^2) / 3
-# A_q[j] is the part of the step (Y + S)(c_j) - (Y + S)(c_{j-1}) that class q carries: each switching cell k carries
-# s_k a_k (s_k = +1 or -1, a_k its step at mid-code) and a share of the rest in proportion to a_k.
+# A_q[j] is the part of the step (Y + S)(c_j) - (Y + S)(c_{j-1}) that class q carries: each switching cell k
+# carries s_k a_k (s_k = +1 or -1, a_k its step at mid-code) and a share of the rest in proportion to a_k.
 
 def cell_classes(cells=runs.CELLS):
     return [runs.cell_class(cell) for cell in range(cells)]
