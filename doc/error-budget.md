@@ -311,26 +311,36 @@ LSB across a pair) bent the step shapes. A unary step's shape is quadratic in th
 the side of the range does not look like a narrow step at its midpoint. A binary cell's shape is the
 mean along the output's path of a shape quadratic in the code, fitted to its three one-cell steps.
 
-Figures of `signoff sim --out build/model_ss_hot signoff/finstep.toml model --corner ss_hot` and the same
-at ss_cold (2026-12-20, the array merged with its drawn junctions), with the earlier figures of the
-README's table in parentheses:
+The transients also settle up to 0.03 LSB away from the .op's levels. At ss_hot the calibration's held
+codes lie 0.032 x + 0.012 x^2 - 0.065 x^3 LSB off, with x = (c - 127.5) / 127.5, and the late samples of
+the transistors' C show the same cubic against the model (-0.078 x^3). We take the gate drive as the likely
+cause (ideal sources in the .op, latch drivers in the transients), which is not shown yet. The model adds
+this cubic, fitted to the held codes of its own calibration decks, to the .op's transfer.
+
+The bench ran as `signoff sim --out build/model_ss_hot signoff/finstep.toml model --corner ss_hot` and the
+same at ss_cold (2026-12-20, the array merged with its drawn junctions), before the cubic was added: it
+read an agreement of 0.45 dB at ss_cold and 0.42 dB at ss_hot and an SFDR of 64.90 and 67.22 dBc. The
+table gives the model as committed on the same block runs (`python3 -m finstep.model --post DIR` on each
+run folder), with the figures of the README's table in parentheses:
 
 | figure | ss_cold | ss_hot |
 |---|---|---|
 | g_m/I of a unit, /V | 13.08 | 9.62 |
 | sigma of a unit's current, % | 0.732 | 0.547 |
-| SDR of C, model / transistors, dB | 59.86 / 59.41 (58.88 / 58.70) | 61.31 / 60.89 (59.93 / 59.67) |
-| agreement, dB (row sdr_err, at most 1.5) | 0.45 (0.18) | 0.42 (0.26) |
-| SFDR near fs/3, worst of 30 draws, dBc | 64.90 (62.38) | 67.22 (63.28) |
-| SFDR near fs/3 without drawn errors, dBc | 67.30 (66.21) | 67.30 (66.28) |
+| SDR of C, model / transistors, dB | 59.75 / 59.41 (58.88 / 58.70) | 61.14 / 60.89 (59.93 / 59.67) |
+| agreement, dB (row sdr_err, at most 1.5) | 0.34 (0.18) | 0.25 (0.26) |
+| SFDR near fs/3, worst of 30 draws, dBc | 65.17 (62.38) | 66.12 (63.28) |
+| SFDR near fs/3 without drawn errors, dBc | 67.29 (66.21) | 67.29 (66.28) |
 | INL and DNL yield, 10,000 draws, % | 100 | 100 |
 | mid-code noise to fs/2, LSB RMS | 0.0170 | 0.0198 |
-| run, wall / CPU, min | 24.3 / 53.5 | 21.2 / 48.7 |
+| bench run, wall / CPU, min | 24.3 / 53.5 | 21.2 / 48.7 |
 
 Both runs shared the machine with other simulations (alone a corner took 12 to 13 min), so their wall
-times lie above the bench's 20 min budget and within its 30 min time-out. The bench model_static repeats the .op part and the yield at all four corners in seconds (sigma
-0.64 % at tt, 0.74 % at ff_cold, yield 100 % at every corner, nominal INL 0.0049 LSB and DNL 0.0095 LSB
-at tt, equal to the static bench's). The yield agrees with the static run's worst of 30 seeds, which sits
+times lie above the bench's 20 min budget and within its 30 min time-out.
+
+The bench model_static repeats the .op part and the yield at all four corners in seconds (sigma 0.64 %
+at tt, 0.74 % at ff_cold, yield 100 % at every corner, nominal INL 0.0049 LSB and DNL 0.0095 LSB at tt,
+equal to the static bench's). The yield agrees with the static run's worst of 30 seeds, which sits
 far inside the limits.
 
 ### Against a transistor sine
@@ -352,14 +362,13 @@ calibration).
 | ss_hot, dBc | HD2 | HD3 | SFDR |
 |---|---|---|---|
 | transistors | -75.42 | -66.58 | 66.58 |
-| model | -77.60 | -72.34 | 72.34 |
+| model | -79.47 | -68.68 | 68.68 |
 | earlier model (midpoint shapes) | -76.20 | -70.81 | 70.81 |
 
-The target, the model's HD3 within 2 dB of the transistors', is missed: the model reads HD3 5.8 dB low
-at ss_hot. The shape quadratic in start and end gives the smallest waveform difference of the forms
-tried (0.030 LSB RMS between the two residues, against 0.033 for the earlier model and 0.068 for shapes
-from the one-cell steps alone), but not the transistors' third harmonic. Attempts, all on the same ss_hot
-sine and calibration decks (the earlier model on decks with 14 symbols of settling):
+The target, the model's HD3 within 2 dB of the transistors', is missed by 0.1 dB at ss_hot: the model
+reads HD3 2.10 dB low, against 4.23 dB for the earlier model. The residues of the two differ by 0.026
+LSB RMS (0.033 for the earlier model). Attempts, all on the same ss_hot sine and calibration decks (the
+earlier model on decks with 14 symbols of settling):
 
 | shape of a unary step | drift fitted out | HD3, dBc | residue difference, LSB RMS |
 |---|---|---|---|
@@ -367,17 +376,17 @@ sine and calibration decks (the earlier model on decks with 14 symbols of settli
 | path mean of a quadratic, from the three one-cell steps | yes | -75.46 | 0.070 |
 | the same | no | -69.75 | 0.068 |
 | path mean of a quadratic, all seven unary steps | yes | -75.12 | 0.062 |
-| quadratic in start and end, all seven unary steps (the model) | yes | -72.34 | 0.030 |
+| quadratic in start and end, all seven unary steps | yes | -72.34 | 0.030 |
 | the same | no | -74.40 | 0.042 |
 | the same, start taken from the previous symbol's unsettled output | yes | -73.9 to -80.7 | 0.033 to 0.074 |
+| quadratic in start and end, all seven unary steps, settled levels' cubic added (the model) | yes | -68.68 | 0.026 |
 
-The sine's transitions move up to 217 LSB (seven in ten more than 100), each before the bias and
-common-source nodes have recovered from the last, and the slow tail above follows every move. The model
-superposes single transitions, each within 6 symbols, so it holds neither; we take these as the likely
-cause, which is not shown yet. Its SFDR of 67.2 dBc at ss_hot is therefore optimistic by up to
-about 6 dB against the transistors' 66.6 dBc in the sine's residue, which still meets the stretch row's
-50 dBc with margin. The wideband fit's h3 share at ss_hot was -65.4 dB of the signal, within 1.2 dB of
-the transistors' residue HD3 (review R10).
+What remains is likely in the sine's wide and fast transitions: they move up to 217 LSB (seven in ten
+more than 100), each before the bias and common-source nodes have recovered from the last, and the slow
+tail above follows every move, while the model superposes single transitions within 6 symbols. The
+model's SFDR of 66.1 dBc at ss_hot may therefore be optimistic by about 2 dB, which still meets the
+stretch row's 50 dBc with a wide margin. The wideband fit's h3 share at ss_hot was -65.4 dB of the signal,
+within 1.2 dB of the transistors' residue HD3 in the sine (review R10).
 
 ## SDR split (review R7)
 
