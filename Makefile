@@ -11,11 +11,19 @@
 # make crossings     the crossed corners (sf, fs, ff at 1.08 V, passives against transistors), outside CI
 # make flow          the logic through the stock OpenROAD flow: slack at the slow and fast corners, DRC
 # make model         the behavioural model bench at ss_cold and ss_hot
+# make logic-record  sequence A with and without the logic at tt and ss_hot, outside CI
 
 CELLS := latch_driver sw_pair cs_array bias_mirror rload
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# ngspice processes within the cores: a command bench (wideband, model) runs at most SPICE_JOBS decks at
+# once, and signoff runs at most SIGNOFF_JOBS commands, SPICE_JOBS x SIGNOFF_JOBS <= the cores
+CORES := $(shell nproc)
+SPICE_JOBS := $(if $(filter 1,$(CORES)),1,2)
+SIGNOFF_JOBS := $(shell echo $$(( $(CORES) / $(SPICE_JOBS) )))
+export FINSTEP_SPICE_JOBS := $(SPICE_JOBS)
 
 .PHONY: all deps netlists logic-netlist logic-tb latch-bench core-check stimulus test wideband clean
 all: netlists logic-netlist
@@ -55,7 +63,7 @@ wideband: deps netlists logic-netlist extract
 # The tests: the estimator's cases, then the sign-off run; the list of what is still unmet is printed
 test: deps netlists logic-netlist extract
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	python3 scripts/check_extracted.py build/signoff/finstep/spec || status=1; \
 	echo "== signoff/pending: what is not met yet, and why"; cat signoff/pending; exit $$status
 
@@ -63,11 +71,26 @@ clean:
 	rm -rf build
 
 # Numerics ladder of the wideband bench at tt and ss_hot: the bench's own run at each corner (its header and
-# cells), then a 60-symbol slice of sequence A at three rungs of reltol and max step (at most 4 ngspice at once)
+# cells), then a 60-symbol slice of sequence A on dac_core at three rungs of reltol and max step, the bench's
+# rung with the other sampler and a converged reference (at most the cores' count of ngspice at once)
 .PHONY: numerics
-numerics: deps netlists logic-netlist
-	signoff sim -j 2 --out build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot
-	python3 -m finstep.ladder --signoff-out build/numerics/signoff --corner tt,ss_hot --jobs 4
+numerics: deps netlists logic-netlist extract
+	signoff sim -j $(SIGNOFF_JOBS) --out build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot
+	python3 -m finstep.ladder --signoff-out build/numerics/signoff --corner tt,ss_hot --jobs $(CORES)
+
+# Sequence A through the whole finstep with its logic against the bench's run on dac_core, at tt and ss_hot
+# (outside CI): SDR, b and bandwidth of both and their differences, in build/logic_record/CORNER
+LOGIC_RECORD := build/logic_record/signoff
+.PHONY: logic-record
+logic-record: deps netlists logic-netlist extract
+	signoff sim -j $(SIGNOFF_JOBS) --out $(LOGIC_RECORD) signoff/finstep.toml wideband --corner tt,ss_hot
+	for corner in tt ss_hot; do \
+	  run=$(LOGIC_RECORD)/spec/wideband/$$corner; \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(LOGIC_RECORD)/spice python3 -m finstep.wideband --with-logic \
+	    --dir build/logic_record/$$corner --header $$run/header.spice --netlist $$run/cells.spice \
+	    --against $$run/wave_a.txt > build/logic_record/$$corner.txt || exit 1; \
+	  cat build/logic_record/$$corner.txt; \
+	done
 
 # The drawn current-source array (layout/cs_array.tcl, Magic in batch): build/layout/cs_array.{mag,gds}
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -19,7 +19,10 @@ uniform codes each, with the worst-case picks (0<->255, 127<->128, 15<->16, 239<
 directions: each pick (a, b) is written as the three symbols a, b, a, so the sequence holds both the
 step a -> b and the step b -> a. A pick given as (a, b) or (b, a) yields the same sequence.
 
-Usage: python3 -m finstep.codes --write DIR   writes DIR/sequence_a.txt, sequence_b.txt and sequence_c.txt.
+Sequence D (the wideband bench's deck of the whole finstep with its logic) is shorter: reset, a
+preamble of N_PRE_D symbols, 60 uniform codes without picks and a tail of N_TAIL_D symbols.
+
+Usage: python3 -m finstep.codes --write DIR   writes DIR/sequence_a.txt .. sequence_d.txt.
 """
 import argparse
 import sys
@@ -43,8 +46,17 @@ LAST = FIRST + N_SEQ - 1             # j of the last sequence symbol (215)
 N_SYMBOLS = LAST + N_TAIL + 1        # symbols 0 .. LAST + N_TAIL (224)
 END_T = N_SYMBOLS * T                # end of the record: the end of the last tail symbol's window
 
-SEEDS = {"a": 20250101, "b": 20250102, "c": 20250103}   # C: the model bench's check sequence
+SEEDS = {"a": 20250101, "b": 20250102, "c": 20250103, "d": 20250104}   # C: the model's; D: the whole finstep's
 PICKS = ((0, 255), (127, 128), (15, 16), (239, 240))
+
+# sequence D: the settled level of each code needs no fit history, so its preamble and tail are short
+N_PRE_D = 4
+N_SEQ_D = 60
+N_TAIL_D = 2
+FIRST_D = 1 + N_RESET + N_PRE_D      # 10
+LAST_D = FIRST_D + N_SEQ_D - 1       # 69
+N_SYMBOLS_D = LAST_D + N_TAIL_D + 1  # 72
+END_T_D = N_SYMBOLS_D * T
 
 ROLE_RESET, ROLE_PREAMBLE, ROLE_SEQUENCE, ROLE_TAIL = "reset", "preamble", "sequence", "tail"
 
@@ -53,8 +65,8 @@ class StimulusError(Exception):
     """A stimulus that breaks the framing contract."""
 
 
-def sequence(seed, picks=PICKS):
-    """200 uniform codes from PCG64(seed) with each worst-case pick placed as a, b, a.
+def sequence(seed, picks=PICKS, count=N_SEQ):
+    """count uniform codes from PCG64(seed) with each worst-case pick placed as a, b, a.
 
     A pick's two codes are sorted first, so (a, b) and (b, a) give the same sequence; the picks go
     into disjoint slots drawn from the same generator after the codes.
@@ -64,28 +76,34 @@ def sequence(seed, picks=PICKS):
         if not (0 <= a <= 255 and 0 <= b <= 255) or a == b:
             raise StimulusError(f"pick ({a}, {b}) is not two different codes in 0..255")
     rng = np.random.Generator(np.random.PCG64(seed))
-    codes = rng.integers(0, 256, size=N_SEQ)
+    codes = rng.integers(0, 256, size=count)
+    if not picks:
+        return codes.astype(int)
     # Slots of 4 symbols (3 for the pick, 1 gap); the first and last slot stay random.
-    slots = rng.choice(np.arange(1, N_SEQ // 4 - 1), size=len(picks), replace=False)
+    slots = rng.choice(np.arange(1, count // 4 - 1), size=len(picks), replace=False)
     for (a, b), slot in zip(picks, slots):
         codes[4 * slot: 4 * slot + 3] = (a, b, a)
     return codes.astype(int)
 
 
-def stream(seq):
-    """The applied stream, one code per symbol j = 0 .. N_SYMBOLS - 1, and the role of each."""
+def stream(seq, count=N_SEQ, preamble=N_PRE, tail=N_TAIL):
+    """The applied stream, one code per symbol j = 0 .. 1 + N_RESET + preamble + count + tail - 1, and the
+    role of each."""
     seq = np.asarray(seq, dtype=int)
-    if seq.shape != (N_SEQ,) or seq.min() < 0 or seq.max() > 255:
-        raise StimulusError(f"a sequence is {N_SEQ} codes in 0..255")
-    codes = np.full(N_SYMBOLS, MID, dtype=int)
-    codes[FIRST:LAST + 1] = seq
-    roles = ([ROLE_RESET] * (1 + N_RESET) + [ROLE_PREAMBLE] * N_PRE + [ROLE_SEQUENCE] * N_SEQ
-             + [ROLE_TAIL] * N_TAIL)
+    if seq.shape != (count,) or seq.min() < 0 or seq.max() > 255:
+        raise StimulusError(f"a sequence is {count} codes in 0..255")
+    roles = ([ROLE_RESET] * (1 + N_RESET) + [ROLE_PREAMBLE] * preamble + [ROLE_SEQUENCE] * count
+             + [ROLE_TAIL] * tail)
+    codes = np.full(len(roles), MID, dtype=int)
+    first = 1 + N_RESET + preamble
+    codes[first:first + count] = seq
     return codes, roles
 
 
 def applied(name):
-    """Stream and roles of sequence 'a', 'b' or 'c'."""
+    """Stream and roles of sequence 'a', 'b', 'c' or 'd'."""
+    if name == "d":
+        return stream(sequence(SEEDS[name], picks=(), count=N_SEQ_D), N_SEQ_D, N_PRE_D, N_TAIL_D)
     return stream(sequence(SEEDS[name]))
 
 
@@ -114,59 +132,64 @@ def _pwl(points, level):
     return "PWL(\n+ " + "\n+ ".join(lines) + ")"
 
 
-def _edges(levels, instants):
+def _edges(levels, instants, end_t=END_T):
     """Corners of a 0/1 signal that takes levels[i] from instants[i]; ramps of EDGE centred there."""
     points = [(0.0, levels[0])]
     for value, instant in zip(levels[1:], instants[1:]):
         if value != points[-1][1]:
             points += [(instant - EDGE / 2, points[-1][1]), (instant + EDGE / 2, value)]
-    points.append((END_T, points[-1][1]))
+    points.append((end_t, points[-1][1]))
     return points
 
 
-def clock_pwl(level="vddd"):
-    """CLK: high at t = 0, falls at (k + 1/2) T, rises at kT for k >= 1, up to END_T."""
+def clock_pwl(level="vddd", end_t=END_T):
+    """CLK: high at t = 0, falls at (k + 1/2) T, rises at kT for k >= 1, up to end_t."""
     points = [(0.0, 1)]
-    for k in range(N_SYMBOLS):
+    for k in range(int(round(end_t / T))):
         fall = k * T + T / 2
         rise = (k + 1) * T
         points += [(fall - EDGE / 2, 1), (fall + EDGE / 2, 0), (rise - EDGE / 2, 0), (rise + EDGE / 2, 1)]
-    points = [point for point in points if point[0] <= END_T]
-    if points[-1][0] < END_T:
-        points.append((END_T, points[-1][1]))
+    points = [point for point in points if point[0] <= end_t]
+    if points[-1][0] < end_t:
+        points.append((end_t, points[-1][1]))
     return _pwl(points, level)
 
 
-def reset_pwl(level="vddd"):
+def reset_pwl(level="vddd", end_t=END_T):
     """RST_N: low from t = 0, released at RELEASE_T (a falling CLK edge)."""
-    return _pwl([(0.0, 0), (RELEASE_T - EDGE / 2, 0), (RELEASE_T + EDGE / 2, 1), (END_T, 1)], level)
+    return _pwl([(0.0, 0), (RELEASE_T - EDGE / 2, 0), (RELEASE_T + EDGE / 2, 1), (end_t, 1)], level)
 
 
 def data_pwls(codes, level="vddd"):
-    """{bit: PWL text} for D7..D0: symbol j's code from jT - T/2 (50 % point of its edges)."""
+    """{bit: PWL text} for D7..D0: symbol j's code from jT - T/2 (50 % point of its edges), up to the end
+    of the stream's last symbol."""
     codes = np.asarray(codes, dtype=int)
-    if len(codes) != N_SYMBOLS or codes[0] != MID:
-        raise StimulusError("the data stream must hold N_SYMBOLS codes, starting at the reset value 0x80")
-    instants = [j * T - T / 2 for j in range(N_SYMBOLS)]
-    return {bit: _pwl(_edges([(int(code) >> bit) & 1 for code in codes], instants), level)
+    if len(codes) not in (N_SYMBOLS, N_SYMBOLS_D) or codes[0] != MID:
+        raise StimulusError("the data stream must hold the symbols of a framed sequence, starting at the"
+                            " reset value 0x80")
+    instants = [j * T - T / 2 for j in range(len(codes))]
+    return {bit: _pwl(_edges([(int(code) >> bit) & 1 for code in codes], instants, len(codes) * T), level)
             for bit in range(7, -1, -1)}
 
 
-def breakpoint_pwl():
-    """A triangle with a corner at every T/20 instant from 0 to END_T: ngspice computes a point at each."""
-    count = int(round(END_T / DT))
+def breakpoint_pwl(end_t=END_T):
+    """A triangle with a corner at every T/20 instant from 0 to end_t: ngspice computes a point at each."""
+    count = int(round(end_t / DT))
     return _pwl([(k * DT, k % 2) for k in range(count + 1)], "1")
 
 
 def stimulus_text(name):
     """The committed stimulus file of sequence 'a', 'b' or 'c': the code of every symbol applied."""
     codes, roles = applied(name)
+    if name == "d":
+        made = f"{N_SEQ_D} uniform codes, no picks"
+    else:
+        made = f"{N_SEQ} uniform codes, picks " + ", ".join(f"{a}<->{b}" for a, b in PICKS) + " placed as a, b, a"
     lines = [
         f"# generated by python3 -m finstep.codes --write stimulus (finstep/codes.py); do not edit",
-        f"# sequence {name.upper()}: PCG64 seed {SEEDS[name]}, {N_SEQ} uniform codes, picks "
-        + ", ".join(f"{a}<->{b}" for a, b in PICKS) + " placed as a, b, a",
+        f"# sequence {name.upper()}: PCG64 seed {SEEDS[name]}, {made}",
         f"# symbol j is on D7..D0 from (j - 0.5) T to (j + 0.5) T and captured at j T; T = 10 ns;"
-        f" RST_N released at 2.5 T; record ends at {N_SYMBOLS} T",
+        f" RST_N released at 2.5 T; record ends at {len(codes)} T",
         "# j code role",
     ]
     lines += [f"{j} {code} {role}" for j, (code, role) in enumerate(zip(codes, roles))]

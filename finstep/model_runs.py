@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from finstep import codes, glitch, static, wave
-from finstep.wideband import BenchError, check_start, run_decks, transient_lines
+from finstep.wideband import BenchError, check_start, core_deck, run_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 DAC_FILES = ["spice/dac_array.spice", "spice/dac_core.spice"]
@@ -183,69 +183,9 @@ def noise_deck(header, netlist, vddd):
     return "\n".join(lines) + "\n"
 
 
-def _pwl(points):
-    """PWL text from (seconds, level) corners, eight to a line."""
-    words = [f"{time * 1e9:.4f}n {value}" for time, value in points]
-    rows = [" ".join(words[start:start + 8]) for start in range(0, len(words), 8)]
-    return "PWL(\n+ " + "\n+ ".join(rows) + ")"
-
-
-def _clock(count, high):
-    """CLK high at t = 0, falling at (j + 1/2) T (the latches capture), rising at (j + 1) T."""
-    points = [(0.0, high)]
-    for j in range(count):
-        fall, rise = (j + 0.5) * codes.T, (j + 1) * codes.T
-        points += [(fall - EDGE / 2, high), (fall + EDGE / 2, 0), (rise - EDGE / 2, 0), (rise + EDGE / 2, high)]
-    return _pwl([point for point in points if point[0] <= count * codes.T])
-
-
-def _breakpoints(count):
-    """A corner at every T/20 instant up to count T, so that ngspice computes a point at each."""
-    return _pwl([(k * codes.DT, k % 2) for k in range(count * codes.R + 1)])
-
-
-def _cell_pwls(schedule, high):
-    """{cell: PWL} of T and B: symbol j's states from j T + DATA_DELAY, 100 ps ramps."""
-    states = BITS[np.asarray(schedule)]
-    found = {}
-    for cell in range(CELLS):
-        column = states[:, cell]
-        points = [(0.0, high if column[0] else 0)]
-        for j in range(1, len(column)):
-            if column[j] != column[j - 1]:
-                start = j * codes.T + DATA_DELAY
-                points += [(start, high if column[j - 1] else 0), (start + EDGE, high if column[j] else 0)]
-        points.append((len(column) * codes.T, high if column[-1] else 0))
-        found[cell] = _pwl(points)
-    return found
-
-
-def _port(cell):
-    return f"t{cell - 4}" if cell >= 4 else f"b{cell}"
-
-
 def transient_deck(title, schedule, header, netlist, record, sim=SIM):
     """dac_core without the logic: T14..T0, B3..B0 and CLK through 50 ohm, one symbol of schedule a period."""
-    schedule = np.asarray(schedule)
-    stop = len(schedule) * codes.T
-    lines = _head(f"* finstep model bench: {title}", header, netlist, DAC_FILES)
-    lines += ["VDDA vdda 0 {vdd}", "VDDD vddd 0 {vddd}", f"IIREF iref 0 {IREF_A:g}",
-              f"VCLK clk_src 0 {_clock(len(schedule), '{vddd}')}", f"RCLK clk_src clk {R_SOURCE}"]
-    for cell, text in _cell_pwls(schedule, "{vddd}").items():
-        port = _port(cell)
-        lines += [f"V{port.upper()} {port}_src 0 {text}", f"R{port.upper()} {port}_src {port} {R_SOURCE}"]
-    ports = " ".join(_port(cell) for cell in range(CELLS - 1, -1, -1))
-    lines += [f"COUTP outp 0 {C_LOAD:g}", f"COUTN outn 0 {C_LOAD:g}",
-              f"Xcore vdda vddd 0 clk {ports} iref outp outn dac_core",
-              "* latch start: every slave holds the first code's state while the operating point is solved"]
-    for cell, bit in enumerate(bits(schedule[0])):
-        x, y = ("{vddd}", "0") if bit else ("0", "{vddd}")
-        lines.append(f".ic v(xcore.xl{cell}.x)={x} v(xcore.xl{cell}.y)={y}")
-    lines += [
-        f"VBRK brk 0 {_breakpoints(len(schedule))}",
-        "RBRK brk 0 1MEG",
-    ]
-    return "\n".join(lines + transient_lines(sim, VECTORS, stop, record)) + "\n"
+    return core_deck(f"model bench: {title}", schedule, header, netlist, record, sim, VECTORS)
 
 
 # ----------------------------------------------------------------------------------------------- runs

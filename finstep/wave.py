@@ -9,6 +9,7 @@ import numpy as np
 from finstep import codes
 
 TOL = 1e-14   # 10 fs: far below any time step, far above the 12 digits that the decks write
+REPEAT_RTOL, REPEAT_ATOL = 1e-9, 1e-12     # a repeated time's values: within a nV or a pA
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
@@ -56,11 +57,15 @@ def read(path, names=None):
         raise WaveError(f"{path}: {len(rows)} data rows: the record is truncated")
     data = np.array(rows)
     steps = np.diff(data[:, 0])
-    if np.any(steps <= 0):
-        bad = int(np.nonzero(steps <= 0)[0][0])
+    # ngspice's steps after a breakpoint can be shorter than the written time's last digit; such a repeated
+    # time is kept once when its values repeat too
+    repeated = np.nonzero(steps == 0)[0]
+    same = np.all(np.isclose(data[repeated + 1, 1:], data[repeated, 1:], rtol=REPEAT_RTOL, atol=REPEAT_ATOL), axis=1)
+    if np.any(steps < 0) or not np.all(same):
+        bad = int(np.nonzero(steps < 0)[0][0]) if np.any(steps < 0) else int(repeated[~same][0])
         raise WaveError(f"{path}: time does not increase after t = {data[bad, 0]:.6e} s (row {bad + 2}):"
                         " a garbled or non-uniform record")
-    return header, data
+    return header, np.delete(data, repeated + 1, axis=0)
 
 
 def grid_indices(time, end_t=codes.END_T, dt=codes.DT, tol=TOL, path="record"):

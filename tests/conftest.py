@@ -76,11 +76,11 @@ def noise_for(y_signal_part, snr_db, rng):
     return rng.standard_normal(y_signal_part.shape) * np.sqrt(energy / y_signal_part.size)
 
 
-def write_record(path, y, cut_t=None, extra=True, common=0.125, i_vdda=-1.05e-3, i_vddd=-0.5e-3):
-    """A record as ngspice's wrdata writes it: header of names, time, v(outp), v(outn), i(vdda), i(vddd).
-    extra puts two more points between every pair of sample instants, as a simulator's steps do."""
+def write_record(path, y, cut_t=None, extra=True, common=0.125, i_vdda=-1.05e-3, i_vddd=-0.5e-3, end_t=codes.END_T):
+    """A record as ngspice's wrdata writes it: header of names, time, v(outp), v(outn), i(vdda), i(vddd),
+    up to end_t. extra puts two more points between every pair of sample instants, as a simulator's steps do."""
     samples = np.asarray(y).reshape(-1)
-    count = int(round(codes.END_T / DT))
+    count = int(round(end_t / DT))
     values = np.concatenate([samples, samples[-1:]])[:count + 1]
     if len(values) < count + 1:
         values = np.concatenate([values, np.full(count + 1 - len(values), values[-1])])

@@ -38,7 +38,7 @@ def test_sequences_differ_and_are_uniform_codes():
     assert a.min() >= 0 and a.max() <= 255 and len(set(a.tolist())) > 100
 
 
-@pytest.mark.parametrize("name", ["a", "b", "c"])
+@pytest.mark.parametrize("name", ["a", "b", "c", "d"])
 def test_committed_stimulus_is_what_the_generator_writes(name):
     """R3: the stimulus is committed with its generator and the code of every symbol applied."""
     path = ROOT / "stimulus" / f"sequence_{name}.txt"
@@ -51,8 +51,23 @@ def test_committed_stimulus_is_what_the_generator_writes(name):
 def test_codes_command_writes_every_file(tmp_path):
     done = run(["finstep.codes", "--write", str(tmp_path)])
     assert done.returncode == 0, done.stderr
-    for name in "abc":
+    for name in "abcd":
         assert (tmp_path / f"sequence_{name}.txt").read_text() == codes.stimulus_text(name)
+
+
+def test_sequence_d_framing_and_every_cell_both_ways():
+    """D: reset, a short preamble, 60 uniform codes and a tail; every T and B line takes both states, so a
+    wrong or swapped bit moves some settled level."""
+    stream, roles = codes.applied("d")
+    assert len(stream) == codes.N_SYMBOLS_D and codes.END_T_D == pytest.approx(len(stream) * codes.T)
+    assert roles.count("sequence") == 60 and roles[codes.FIRST_D] == "sequence" and roles[codes.LAST_D + 1] == "tail"
+    assert all(stream[j] == 0x80 for j, role in enumerate(roles) if role != "sequence")
+    seq = stream[codes.FIRST_D:codes.LAST_D + 1]
+    upper, lower = seq >> 4, seq & 15
+    assert all(np.any(upper > level) and np.any(upper <= level) for level in range(15))
+    assert all(np.any((lower >> bit) & 1) and np.any(((lower >> bit) & 1) == 0) for bit in range(4))
+    times, levels = pwl_points(codes.clock_pwl(end_t=codes.END_T_D))
+    assert times[-1] == pytest.approx(codes.END_T_D)
 
 
 def test_clock_starts_high_falls_at_half_period_rises_at_period():

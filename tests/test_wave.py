@@ -10,8 +10,9 @@ from conftest import R, pulse_output, run, write_record, zoh_pole_pulse
 def good(tmp_path_factory):
     folder = tmp_path_factory.mktemp("records")
     y = {name: pulse_output(codes.applied(name)[0], zoh_pole_pulse(300e6, codes.T / 2 + 0.1e-9))
-         for name in "ab"}
-    paths = {name: write_record(folder / f"wave_{name}.txt", y[name]) for name in "ab"}
+         for name in "abd"}
+    paths = {name: write_record(folder / f"wave_{name}.txt", y[name], end_t=len(codes.applied(name)[0]) * codes.T)
+             for name in "abd"}
     return paths
 
 
@@ -46,6 +47,8 @@ EDITS = {
     "nan": lambda lines: lines[:700] + [" ".join(lines[700].split()[:2] + ["nan"] + lines[700].split()[3:])] + lines[701:],
     "missing sample instant": lambda lines: (lambda i: lines[:i] + lines[i + 1:])(grid_line(lines, 2000)),
     "time not increasing": lambda lines: lines[:800] + [lines[801], lines[800]] + lines[802:],
+    "repeated time, other values": lambda lines: (lines[:800] + [lines[800], " ".join(lines[800].split()[:1] + [
+        "0.5"] + lines[800].split()[2:])] + lines[801:]),
     "binary noise": lambda lines: lines[:900] + ["\x00\x01\x02 \x03"] + lines[900:],
 }
 
@@ -68,7 +71,7 @@ def test_bad_record_refused_by_reader(tmp_path, good, name):
 @pytest.mark.parametrize("name", sorted(EDITS))
 def test_bad_record_refused_by_wideband_post_without_figures(tmp_path, good, name):
     path = variant(tmp_path, good, EDITS[name])
-    done = run(["finstep.wideband", "--post", str(path), str(good["b"]), "--vdd", "1.2", "--vddd", "1.2"])
+    done = run(["finstep.wideband", "--post", str(path), str(good["b"]), str(good["d"]), "--vdd", "1.2", "--vddd", "1.2"])
     assert done.returncode == 2
     assert "wideband: error" in done.stderr
     assert done.stdout == ""
@@ -96,3 +99,12 @@ def test_instant_off_by_more_than_tolerance_refused(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(wave.WaveError, match="non-uniform"):
         wave.record(path, None)
+
+
+def test_repeated_time_with_repeated_values_kept_once(tmp_path, good):
+    """ngspice's sub-digit steps after a breakpoint write one time several times with the same values:
+    the record is read with that point once."""
+    path = variant(tmp_path, good, lambda lines: lines[:800] + [lines[800]] * 3 + lines[801:])
+    _, data = wave.read(path)
+    _, plain = wave.read(good["a"])
+    assert np.array_equal(data, plain)

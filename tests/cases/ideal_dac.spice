@@ -47,3 +47,33 @@ Rln OUTN VSS 250
 Riref VDDA IREF 16k
 Rvddd VDDD VSS 1MEG
 .ends finstep_ideal
+
+* dac_core_ideal: the same ideal DAC with the pins of dac_core, for the decks that drive T14..T0 and
+* B3..B0 (already registered) and CLK: the falling-edge latch on the clock delayed by tld, then the steered
+* current, as in finstep_ideal. The 1 Tohm holds give the latch's storage nodes an operating point
+* (tau 1 s with 1 pF).
+.subckt dac_core_ideal VDDA VDDD VSS CLK T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0
++ IREF OUTP OUTN tld=150p
+.param gon=0.1 cst=1p
+.func hi(v) {0.5*(1 + tanh((v - 0.7*vddd)/(0.02*vddd)))}
+.func lo(v) {0.5*(1 + tanh((0.3*vddd - v)/(0.02*vddd)))}
+* code / 255 from the thermometer lines and the binary bits
+Bcode code VSS V = (16*(V(T14,VSS) + V(T13,VSS) + V(T12,VSS) + V(T11,VSS) + V(T10,VSS) + V(T9,VSS)
++ + V(T8,VSS) + V(T7,VSS) + V(T6,VSS) + V(T5,VSS) + V(T4,VSS) + V(T3,VSS) + V(T2,VSS) + V(T1,VSS)
++ + V(T0,VSS)) + 8*V(B3,VSS) + 4*V(B2,VSS) + 2*V(B1,VSS) + V(B0,VSS)) / (255*{vddd})
+Ebuf cbuf VSS CLK VSS 1
+Tdel cbuf VSS cdel VSS Z0=50 TD={tld}
+Rdel cdel VSS 50
+Bm2 VSS m2 I = {gon}*hi(V(cdel,VSS))*(V(code,VSS) - V(m2,VSS))
+Cm2 m2 VSS {cst}
+Rhm2 m2 code 1T
+Bs2 VSS s2 I = {gon}*lo(V(cdel,VSS))*(V(m2,VSS) - V(s2,VSS))
+Cs2 s2 VSS {cst}
+Rhs2 s2 m2 1T
+Bp VDDA OUTP I = 1m*V(s2,VSS)
+Bn VDDA OUTN I = 1m*(1 - V(s2,VSS))
+Rlp OUTP VSS 250
+Rln OUTN VSS 250
+Riref VDDA IREF 16k
+Rvddd VDDD VSS 1MEG
+.ends dac_core_ideal
