@@ -420,12 +420,23 @@ def spice_jobs(count):
     return min(int(text), count)
 
 
+def stop_time(deck):
+    """The stop time of a deck's .tran line, seconds; 0 for a deck without one."""
+    found = re.search(r"(?im)^\s*\.?tran\s+\S+\s+(\S+)", Path(deck).read_text(errors="replace"))
+    if not found:
+        return 0.0
+    try:
+        return float(re.sub(r"(?i)n$", "e-9", found[1]))
+    except ValueError:
+        return 0.0
+
+
 def run_decks(decks, folder):
-    """Run the decks as ngspice processes, at most spice_jobs() at once and in the order given (longest
-    first); {name: wall seconds}. SimulationError on any failure, after which no further deck starts."""
+    """Run the decks as ngspice processes, at most spice_jobs() at once, the longest transients first;
+    {name: wall seconds}. SimulationError on any failure, after which no further deck starts."""
     env = _environment(folder)
     limit = spice_jobs(len(decks))
-    waiting = list(decks)
+    waiting = sorted(decks, key=lambda name: -stop_time(decks[name]))
     logs, seconds, running, failed = {}, {}, {}, []
     while waiting or running:
         while waiting and len(running) < limit and not failed:

@@ -168,6 +168,19 @@ def test_core_deck_drives_t_and_b_as_the_logic_does(tmp_path):
     assert "set xtrtol=7" not in grid and ".options trtol=7" in grid and "VBRK brk 0 PWL(" in grid
 
 
+def test_longest_transient_starts_first(tmp_path):
+    """With fewer processes than decks, the longest transient starts first (the model's C before its
+    calibration decks); a deck without .tran counts as the shortest."""
+    texts = {"cal": ".tran 5e-10 1.46e-06 0 5e-10\n", "c": ".tran 5e-10 2.24e-06 0 5e-10\n", "op": "op\n",
+             "d": "tran 2p 330n 0 50p\n"}
+    decks = {}
+    for name, text in texts.items():
+        decks[name] = tmp_path / f"{name}.sp"
+        decks[name].write_text("* deck\n" + text)
+    assert sorted(decks, key=lambda name: -wideband.stop_time(decks[name])) == ["c", "cal", "d", "op"]
+    assert wideband.stop_time(decks["d"]) == pytest.approx(330e-9)
+
+
 def test_spice_jobs_bounds_the_processes(monkeypatch):
     monkeypatch.delenv("FINSTEP_SPICE_JOBS", raising=False)
     assert wideband.spice_jobs(3) == 3
