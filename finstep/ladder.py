@@ -195,12 +195,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once (default %(default)s)")
     parser.add_argument("--runs", default="0,1,2,other,ref",
                         help="the rungs 0, 1, 2, the bench's rung with the other sampler, the reference (default %(default)s)")
+    parser.add_argument("--other-trtol", type=float, help="trtol of the run with the other sampler (default the bench's)")
     parser.add_argument("--reuse", action="store_true", help="table of the runs already in --dir; no simulation")
     parser.add_argument("--fresh", action="store_true", help="rerun the runs that --dir already holds finished")
     args = parser.parse_args(argv)
     corners = [name for name in args.corner.split(",") if name]
     ladder = rungs(wideband.SIM)
     every = settings(wideband.SIM)
+    if args.other_trtol is not None:
+        every["other"] = dict(every["other"], trtol=args.other_trtol)
     folder = Path(args.dir).resolve()
     try:
         keys = [int(key) if key.isdigit() else key for key in args.runs.split(",") if key]
@@ -220,6 +223,8 @@ def main(argv=None):
                 shutil.copy(spiceinit, init / ".spiceinit")
             for key in keys:
                 name = f"rung{key}" if isinstance(key, int) else key
+                if key == "other" and every[key]["trtol"] != wideband.SIM["trtol"]:
+                    name = f"other_trtol{every[key]['trtol']:g}"
                 jobs.append({"corner": corner, "key": key, "sim": every[key], "folder": own / name,
                              "header": own / "header.spice", "cells": own / "cells.spice", "reuse": args.reuse,
                              "fresh": args.fresh})

@@ -328,105 +328,179 @@ SDR >= 46 dB tt, >= 43 dB each corner (limit 40): error RMS <= 0.35 LSB = static
 
 ## Numerics (review R7, D2)
 
-Sample instants are breakpoints (a PWL corner every T/20), so samples are computed, not interpolated.
+The fit needs the output at the T/20 instants, computed rather than interpolated, so every deck makes
+ngspice put a time point on each instant. Two sources can do that. A PWL source with a corner at every
+instant (the grid) makes each instant a breakpoint, after which ngspice restarts at a tenth of the step
+and first order. The corners of an XSPICE triangle at 1 GHz fall on the same instants as temporary
+breakpoints, without that restart. Any XSPICE device makes ngspice set trtol to 1 silently, so a deck with
+the triangle gives its trtol by `set xtrtol`. The bench takes its sampler and trtol from `finstep.wideband.SIM`
+(`--sampler`, `--trtol`); the model's transients keep the grid.
+
 The numerics budget is stated in LSB: the bench's differential output may differ from the next tighter
-rung of a ladder by at most 0.03 LSB RMS, sample by sample on the T/20 grid, at tt and at ss_hot, with
-b within 0.05 LSB at every phase. `make numerics` runs the wideband bench at both corners and then the
-ladder on a 60-symbol slice of sequence A after its preamble (symbols 16 to 75). The ladder's decks come
-from the bench's own deck writer, around the header and cells that signoff wrote for the bench. Its
-rungs are reltol 1e-3, 3e-4 and 1e-4 with the max step halved at each (500, 250, 125 ps), gear and KLU.
-We also print what is left of each difference after a constant and a linear kernel are fitted out
-phase by phase, which is the part that the SDR fit counts as distortion.
+rung of a ladder by at most 0.03 LSB RMS, sample by sample on the T/20 grid, at tt and at ss_hot, with b
+within 0.05 LSB at every phase. `make numerics` runs the wideband bench at both corners, for the header and
+cells that signoff writes, and then the ladder (finstep/ladder.py) on a 60-symbol slice of sequence A after
+its preamble (symbols 16 to 75), on dac_core driven at T and B as the bench's decks A and B are, with the
+array extracted. Its runs are the three rungs (reltol 1e-3, 3e-4 and 1e-4 with the max step halved at each,
+500, 250 and 125 ps, gear and KLU, the bench's sampler), the bench's rung with the other sampler, and a
+converged reference (reltol 1e-5, 50 ps, the grid). Each run is read against the next tighter rung and
+against the reference: RMS over the slice, what is left after one constant and h1 are fitted out (h1 per
+phase, as the SDR fit does; this is the part that the SDR fit counts as distortion), and the largest
+change of b.
 
-Measured on the schematic array with `make numerics`, that is `signoff sim -j 2 --out
-build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot` and then `python3 -m
-finstep.ladder --signoff-out build/numerics/signoff --corner tt,ss_hot --jobs 4` (four ngspice at once,
-with two to four other simulations on the machine):
+Measured with `python3 -m finstep.ladder --signoff-out build/numerics/signoff --corner tt --runs
+0,1,other,ref` and `--corner ss_hot --runs 0,other,ref` (the header and cells of `signoff sim --out
+build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot`), array extracted, one ngspice a
+run with five to nine other simulations on the machine, so the run times are only a guide; the time
+points are the cost to compare:
 
-| corner | reltol | max step, ps | RMS to next rung, LSB | after a linear kernel, LSB | b, LSB | run, s | time points |
-|---|---|---|---|---|---|---|---|
-| tt | 1e-3 | 500 | 0.202 | 0.053 | 0.036 | 469 | 10,999 |
-| tt | 3e-4 | 250 | 0.099 | 0.018 | 0.025 | 682 | 14,194 |
-| tt | 1e-4 | 125 | | | | 981 | 20,106 |
-| ss_hot | 1e-3 | 500 | 0.263 | 0.088 | 0.084 | 435 | 10,668 |
-| ss_hot | 3e-4 | 250 | 0.089 | 0.019 | 0.023 | 660 | 13,659 |
-| ss_hot | 1e-4 | 125 | | | | 945 | 19,432 |
+| corner | sampler, trtol | reltol | max step, ps | RMS to next rung, LSB | after a constant and h1, LSB | b, LSB | RMS to reference, LSB | after a constant and h1, LSB | run, s | time points |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | grid, 7 (the bench's) | 1e-3 | 500 | 0.146 | 0.035 | 0.029 | 0.311 | 0.031 | 267 | 10,851 |
+| tt | grid, 7 | 3e-4 | 250 | | | | 0.181 | 0.029 | 384 | 13,318 |
+| tt | triangle, 7 | 1e-3 | 500 | 0.270 | 0.120 | 0.145 | 0.383 | 0.118 | 242 | 7,909 |
+| tt | triangle, 3 | 1e-3 | 500 | | | | 0.205 | 0.050 | 210 | 8,941 |
+| tt | triangle, 2 | 1e-3 | 500 | | | | 0.180 | 0.042 | 276 | 10,080 |
+| tt | triangle, 1 | 1e-3 | 500 | | | | 0.127 | 0.022 | 324 | 11,634 |
+| tt | grid, 7 (reference) | 1e-5 | 50 | | | | | | 897 | 37,159 |
+| ss_hot | grid, 7 (the bench's) | 1e-3 | 500 | | | | 0.427 | 0.087 | 284 | 10,755 |
+| ss_hot | triangle, 7 | 1e-3 | 500 | | | | 0.411 | 0.129 | 266 | 7,595 |
+| ss_hot | grid, 7 (reference) | 1e-5 | 50 | | | | | | 919 | 35,513 |
 
-No rung meets 0.03 LSB RMS, so the check is missed (the pending list, row numerics). The difference sits
-in phases 11 to 14, the samples of the output step after the falling clock edge (0.82 LSB RMS at phase
-11 at tt between the first two rungs): each rung places that step a little earlier or later. A linear
-kernel takes most of it out, so the SDR sees much less: 0.053 LSB at tt and 0.088 LSB at ss_hot at the
-bench's setting, 0.018 and 0.019 LSB at reltol 3e-4. At ss_hot the bench's setting also moves b by
-0.084 LSB. The bench keeps gear, reltol 1e-3 and 500 ps, because the next rung costs 1.45 times the run
-time (682 against 469 s at tt) and a bench process already takes 24-25 min. Its SDR reads low, which is
-the safe side of the sdr row. The whole-bench figures at that setting were SDR 57.40 dB at tt and
-54.83 dB at ss_hot, b 0.016 and 0.088 LSB pp.
+The rows of the triangle at trtol 1 to 3 are the ladder's run with the other sampler at that trtol (the
+ladder's option `--other-trtol`) on the same slice, header and reference. The b of the triangle at trtol 1
+lies 0.016 LSB from the reference's at tt, the grid's 0.040.
 
-Trap in place of gear was tried on the same slice at tt (reltol 1e-3, 500 ps): 11 % fewer time points,
-but against the 1e-4 rung it leaves 0.080 LSB after a linear kernel and moves b by 0.176 LSB, where gear
-leaves 0.054 and 0.061. The bench stays with gear.
+The difference from the reference sits in the samples of the output step after the falling clock edge
+(phases 11 to 14), where each setting places the step a little earlier or later. The grid's restarts at
+every corner also hold the step short through that transition. Without them the triangle at the grid's
+own trtol of 7 takes 27 % fewer time points but leaves 0.118 LSB after a constant and h1 at tt, where the
+grid leaves 0.031. At trtol 1 the triangle is more accurate than the grid on every count, but a whole deck
+A at ss_cold then took 1.30 times as long (1,106 against 848 s, the two side by side, 36,579 against
+32,949 time points). At trtol 2 and 3 it is nearer the reference in RMS, but the SDR fit sees more
+(0.042 and 0.050 LSB). So no triangle setting is at least as accurate as the grid at no more cost, and the
+bench keeps the grid with trtol 7; the triangle stays an option of the bench and the ladder's other run.
+Whole decks A on dac_core at ss_cold, written by the bench's deck writer with each sampler on the header
+and cells of `signoff sim signoff/finstep.toml wideband --corner ss_cold`, one ngspice each, the three side
+by side:
+
+| sampler | SDR, dB | b pp, LSB | bandwidth, MHz | time points | run, s |
+|---|---|---|---|---|---|
+| grid, trtol 7 (the bench's) | 57.33 | 0.184 | 297.7 | 32,949 | 848 |
+| triangle, trtol 7 | 52.86 | 0.172 | 298.6 | 24,212 | 640 |
+| triangle, trtol 1 | 58.12 | 0.152 | 297.3 | 36,579 | 1,106 |
+
+The bench's setting still misses the 0.03 LSB RMS to the next rung: 0.146 LSB at tt, with 0.035 LSB left
+after a constant and h1 and b within 0.029 LSB (the pending list, row numerics). The ladder of the first
+release, on the whole finstep and the schematic array, read 0.202 LSB at tt and 0.263 at ss_hot between its
+first two rungs. From the reference the bench's setting reads 0.31 LSB RMS at tt and 0.43 at ss_hot, of
+which the SDR fit sees 0.031 and 0.087 LSB; reaching 0.03 LSB RMS costs trtol 0.1 at about 2.8 times the
+iterations (design review E1), which the run-time budget cannot carry.
+
+Trap in place of gear was tried on the first release's slice at tt (reltol 1e-3, 500 ps): 11 % fewer time
+points, but it left 0.080 LSB after a linear kernel against the 1e-4 rung and moved b by 0.176 LSB, where
+gear left 0.054 and 0.061. The bench stays with gear.
 
 ## Run time (review R9, D1)
 
-Each wideband process must take at most 25 min at every corner with the extracted array in place. The
-whole CI run should take 30 min, never above 45 min, and at most 180 CPU-minutes. The whole DAC holds
-about 1,020 MOS devices (array, bias and load 50 with one source instance per cell, switches and dummies
-46, latch drivers 19 x 26 = 494, the clock buffer, logic 428). The project's extraction of the array keeps
-the schematic's 38 devices in cs_array and adds 348 capacitors. A run is 2.24 us (224 symbols: reset,
-synchroniser, the 10-symbol preamble, 200 codes and the tail), and decks A and B run side by side.
+The whole CI run must take at most 150 CPU-minutes (the user time of .ci/run and of every bench in
+report.json, nothing else running) and at most 25 min wall on 8 cores, so that two cores finish within
+CI's 120 min; every bench's time-out (`minutes`) must be at least twice its time in a whole run. The clean
+clone of the first release failed this on a busy machine (design review F1), and the settings alone could
+not reach it (design review E1). Measured on a 700-ns slice of deck A at tt, one ngspice alone, device
+evaluation is 90 % of the transient and the kit's PSP about 80 %. Of the DAC's 1,012 transistors, 494
+are in the latch drivers and 428 in the logic (320 of them in its ten flip-flops), and the logic costs
+about 45 % of a whole-DAC transient.
 
-The records hold 14.8 time points per ns at tt and 14.3 at ss_hot. Every quiet T/20 interval holds 4.4
-of them, and the two intervals that start at the clock edges hold 23.5 and 25.7. ngspice cuts the step
-to a tenth after each breakpoint and restarts at first order, so the T/20 grid alone costs about 4.4
-points per interval, not one: a 1 kohm, 1 pF RC driven by a sine over 100 ns takes 2.1 points per ns
-without the breakpoint source and 8.9 with it. So the grid sets about 60 % of the points and the clock,
-data and logic edges the rest.
+So the wideband bench runs its sequences A and B on dac_core without the logic. T14..T0 and B3..B0 are
+driven through 50 ohm with 100 ps edges, moving 150 ps after each rising CLK edge as the logic's outputs
+do, and the latch drivers retime them at the falling edge. The deck writer (`finstep.wideband.core_deck`)
+is the one that the model's transients use. A third, shorter deck D runs the whole finstep with its logic
+on sequence D: reset, a 4-symbol preamble, 60 random codes and a 2-symbol tail, 720 ns. It gives
+power_mw, the mean power of both supplies over the 60 codes (row power, tt), and convert_err_lsb (own row
+converts, every corner).
 
-Levers, measured on the ladder's slice at tt (reltol 1e-3, 500 ps, one ngspice each, two at a time):
+For converts, each code's settled level is read at phase 8 of the next window, 1 ns before the next
+capture edge, and held against the least-squares line through (code, level), in units of the line's own
+gain; the row allows 0.5 LSB. A wrong bit, a swapped pair (of bits or of a cell's GP and GN) or a lost code
+moves some level by at least one LSB, and the line fitted to 60 codes takes up at most that code's
+leverage, under 8 %, so such a level stays more than 0.9 LSB off. The circuit itself reads 0.05 LSB, its
+static nonlinearity. A gain outside 0.7 to 1.3 times the nominal 1.96 mV (a dead, inverted or halved
+output) fails the bench.
 
-| setting | run, s | time points | result |
-|---|---|---|---|
-| KLU (the bench's) | 476 | 10,999 | kept |
-| Sparse | 525 | 10,999 | outputs within 2 nV of KLU's; KLU is 1.10 times faster |
-| ramps that start on the grid instead of centred on it | 460 | 10,386 | 6 % fewer points, but every edge moves by 50 ps; not taken |
-| trap | 410 | 9,809 | less accurate (Numerics); not taken |
-| reltol 3e-4, 250 ps | 682 | 14,194 | 1.45 times the time (Numerics) |
-| reltol 1e-4, 125 ps | 981 | 20,106 | 2.1 times the time |
+Sequence A with and without the logic, the same settings (grid, gear, reltol 1e-3, 500 ps, KLU), array
+extracted; with the logic by `make logic-record` (`python3 -m finstep.wideband --with-logic` on the header
+and cells of `signoff sim signoff/finstep.toml wideband --corner tt,ss_hot`), ss_cold on those of
+`--corner ss_cold`:
 
-The preamble stays at its 10-symbol minimum. Whole runs of the wideband bench (gear, KLU, reltol 1e-3,
-500 ps), with six to ten ngspice processes on the machine's eight cores:
+| corner | SDR with / without the logic, dB | b pp, LSB | largest change of b, LSB | bandwidth, MHz | phases 0 to 10, LSB RMS | deck A, s |
+|---|---|---|---|---|---|---|
+| tt | 58.29 / 58.99 (0.70 apart) | 0.007 / 0.019 | 0.017 | 278.21 / 278.12 (0.03 %) | 0.0001 | 1,541 / 797 |
+| ss_cold | 58.81 / 57.33 (1.48 apart) | 0.163 / 0.184 | 0.023 | 298.36 / 297.74 (0.21 %) | 0.0003 | 1,495 / 848 |
+| ss_hot | 56.56 / 56.61 (0.05 apart) | 0.093 / 0.116 | 0.024 | 297.25 / 297.01 (0.08 %) | 0.0002 | 1,435 / 769 |
 
-| corner | array | command | A, s | B, s |
+The settled samples agree: phases 0 to 10 differ by at most 0.0003 LSB RMS. All of the difference lies
+in phases 11 to 15, the output step after the falling clock edge (at ss_cold 1.10 LSB RMS at phase 11,
+0.27 LSB RMS over all samples and 0.064 LSB after a constant and h1), which is where the simulator's own
+error lies (Numerics: 0.31 LSB RMS from the reference at tt, 0.031 after a constant and h1). Each run at the
+bench's setting places that step by its own time steps, and the logic's edges change them, so the SDR
+moves by up to 1.5 dB and b by up to 0.024 LSB. The bandwidth agrees within 1 % at each corner and the
+SDR within 0.1 dB at ss_hot, but at tt and ss_cold the SDR, and at ss_cold and ss_hot b, are not shown
+within their bounds at this setting (the pending list, row logic_record); that needs both runs nearer the
+reference. The runs without the logic are deck A of the bench alone, at the same settings, on the same
+header and cells.
+
+Each bench alone at one corner (`signoff sim -j 1 --out build/time/BENCH signoff/finstep.toml BENCH
+--corner C`; the wideband's decks by the bench's deck writer on the header and cells of `signoff sim
+signoff/finstep.toml wideband --corner ss_cold`), with five to nine other simulations on the machine's
+eight cores, so the CPU time includes their contention:
+
+| bench | corner | what runs | wall, s | CPU, s |
 |---|---|---|---|---|
-| tt | schematic | `signoff sim -j 2 --out build/numerics/signoff signoff/finstep.toml wideband --corner tt,ss_hot` | 1,489 | 1,489 |
-| ss_hot | schematic | the same | 1,412 | 1,418 |
-| ss_cold | extracted | `signoff sim -j 1 --out build/numerics/signoff_ss_cold signoff/finstep.toml wideband --corner ss_cold` | 1,484 | 1,478 |
-| tt | extracted | `signoff sim -j 2 --out build/numerics/signoff_extracted signoff/finstep.toml wideband --corner tt,ff_cold` | 1,427 | 1,399 |
-| ff_cold | extracted | the same | 1,383 | 1,412 |
+| wideband | ss_cold | A and B side by side, then D, from the two rows below | about 1,430 | about 2,040 |
+| (deck A on dac_core) | ss_cold | | 848 | |
+| (deck D, whole finstep) | ss_cold | | 564 | 497 |
+| model | ss_cold | first release's run, three ngspice at once | 720-780 | 1,850 in a whole run |
+| glitch | ss_cold | | 230 | 194 |
+| gates | tt | | 230 | 219 |
+| switch_node | ss_cold | | 146 | 114 |
+| model_static | ss_cold | | 24 | 19 |
+| headroom | ss_cold | | 14 | 14 |
+| rout | ss_cold | | 12 | 12 |
+| static | tt | 30 mismatch samples, one at a time | 523 | 493 |
+| logic | none | Icarus | 17 | 17 |
+| flow | none | OpenROAD, two threads | 166 | 157 |
+| signoff/cs_array.toml | tt | the whole run: DRC, LVS, extraction, the array's 30 samples, its fault | 213 | 202 |
 
-The user time of each command was 94 CPU-minutes for tt and ss_hot, 49 for ss_cold and 94 for tt and
-ff_cold. In the whole CI run the processes take longer, because the other benches run beside them. The
-clean-clone `.ci/run` of commit c51f9a5 (8 cores, CI=true, empty HOME, the 0.8u switch and the array
-extracted) took 36 min wall and 233 CPU-minutes, and its wideband processes, from each corner's
-command.log (run_s_a, run_s_b), took:
+Deck B is as long as A (654 against 640 s with the triangle sampler at ss_cold), so the wideband line
+takes B at A's time. With the logic, deck A took 1,495 s at ss_cold, so A and B on dac_core cost 0.57 of
+that, and the bench's CPU time at ss_cold falls from 49 to about 34 CPU-minutes with D included. The
+other corners are shorter (deck A 797 s at tt, 769 s at ss_hot; D 529 and 432 s).
 
-| corner | A, s | B, s |
-|---|---|---|
-| tt | 1,644 | 1,577 |
-| ss_cold | 1,665 | 1,636 |
-| ss_hot | 1,560 | 1,502 |
-| ff_cold | 1,589 | 1,593 |
+Summed over a whole run (the wideband and the model at their corners; glitch, switch_node, headroom, rout
+and model_static at four corners; gates, static's 30 samples, logic and flow once; the planted faults'
+reruns of static, headroom, model_static and logic; signoff/cs_array.toml), these figures come to about
+240 CPU-minutes: the wideband 126 at four corners, the model 61 at two (the first release's whole run;
+its decks are unchanged), static with its fault 16, glitch 13, switch_node 8 and the rest under 10. They
+were taken beside five to nine other simulations. A Newton iteration cost 9 ms on an idle machine
+against 15 ms under the first release's CI load, so the idle sum lies between about 145 and 240
+CPU-minutes, and the 150 CPU-minute budget is not shown (the pending list, row run_time). The clean-clone
+run on an idle machine settles it.
 
-So both the 25 min per process and the 180 CPU-minutes are missed (the pending list, row run_time).
-The wall time stays within the 45 min bound but over the 30 min aim. The bench's `minutes` is 45.
+signoff counts commands, not the ngspice processes that a command starts, so the Makefile bounds both from
+`nproc`: each command bench (wideband, model) runs at most FINSTEP_SPICE_JOBS = 2 decks at once, and
+`signoff run -j` gets nproc / 2, four commands on 8 cores and one on 2. A run then holds at most as many
+ngspice processes as cores. `finstep.wideband.run_decks`, which the model uses too, starts the longest
+transients first, so the wideband runs A and B side by side and then D (24 min at ss_cold alone), and the
+model runs C beside its longer calibration deck and then the other (about 1.4 times its 12-13 min with
+three at once). On 8 cores the wall time is at least the CPU time over eight cores and at least the
+wideband's 24 min a corner, about 25 to 30 min; on 2 cores it is about half the CPU time, 75 to 120 min.
 
-With the model and the flow added, the work tree's `make test` of 2026-12-20 (8 cores, the run of the
-README's table) took 33.8 min wall and 228 CPU-minutes (user time). Its wideband processes took 26.0 to
-28.1 min (tt 26.7 / 27.2, ss_cold 28.1 / 28.1, ss_hot 26.0 / 26.1, ff_cold 26.9 / 26.5 min for A / B),
-and the model bench 24.4 min at ss_cold and 23.8 min at ss_hot (30.9 and 29.9 CPU-minutes, three
-ngspice each), against its budget of 20 min; alone it takes 12 to 13 min. The flow bench takes about
-2 min. The model's time-out is 30 min, because beside the eight wideband processes its first run in a
-whole sign-off stopped at 20 (Design failures).
+Time-outs (`minutes`), each at least twice the bench's time in a whole run, counting the contention on two
+cores: wideband 70 (24 alone), model 50 (about 17 alone with two decks at once; 24 in the first release's
+whole run with three), gates 15 (4 alone; it hit its 10 in the failed clean clone), flow 15 (3 alone;
+it also hit its 10), glitch 15 (4), switch_node 10 (2.5), model_static 5 (0.4); the plain decks without
+a key keep signoff's 30 (static's samples take 17 s each).
 
 ## Crossed corners
 
