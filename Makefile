@@ -56,7 +56,7 @@ latch-bench: netlists
 core-check: netlists
 	signoff sim --out build/core_check signoff/finstep.toml switch_node --corner tt
 
-# The main job: the wideband characterisation of the whole DAC at tt (two transistor transients, fitted)
+# The main job: the wideband characterisation at tt (A and B on dac_core, D of the whole finstep, fitted)
 wideband: deps netlists logic-netlist extract
 	signoff sim signoff/finstep.toml wideband --corner tt
 
