@@ -365,10 +365,20 @@ calibration).
 | model | -79.47 | -68.68 | 68.68 |
 | earlier model (midpoint shapes) | -76.20 | -70.81 | 70.81 |
 
-The target, the model's HD3 within 2 dB of the transistors', is missed by 0.1 dB at ss_hot: the model
-reads HD3 2.10 dB low, against 4.23 dB for the earlier model. The residues of the two differ by 0.026
-LSB RMS (0.033 for the earlier model). Attempts, all on the same ss_hot sine and calibration decks (the
-earlier model on decks with 14 symbols of settling):
+At ss_cold the whole comparison comes from `make model-sine SINE_CORNER=ss_cold`, its own calibration
+decks and sine, with the model as committed applied to its run folder by `python3 -m finstep.model_sine
+--post DIR` (the bench's own post ran before the settled levels' cubic was added and read HD3 -73.03):
+
+| ss_cold, dBc | HD2 | HD3 | SFDR |
+|---|---|---|---|
+| transistors | -73.07 | -67.36 | 67.36 |
+| model | -75.44 | -69.07 | 69.07 |
+
+The target, the model's HD3 within 2 dB of the transistors', is met at ss_cold (1.71 dB low, residues
+0.025 LSB RMS apart) and missed by 0.1 dB at ss_hot: there the model reads HD3 2.10 dB low, against 4.23
+dB for the earlier model, and the residues differ by 0.026 LSB RMS (0.033 for the earlier model).
+Attempts, all on the same ss_hot sine and calibration decks (the earlier model on decks with 14 symbols
+of settling):
 
 | shape of a unary step | drift fitted out | HD3, dBc | residue difference, LSB RMS |
 |---|---|---|---|
@@ -384,8 +394,8 @@ earlier model on decks with 14 symbols of settling):
 What remains is likely in the sine's wide and fast transitions: they move up to 217 LSB (seven in ten
 more than 100), each before the bias and common-source nodes have recovered from the last, and the slow
 tail above follows every move, while the model superposes single transitions within 6 symbols. The
-model's SFDR of 66.1 dBc at ss_hot may therefore be optimistic by about 2 dB, which still meets the
-stretch row's 50 dBc with a wide margin. The wideband fit's h3 share at ss_hot was -65.4 dB of the signal,
+model's SFDR (65.2 dBc at ss_cold, 66.1 at ss_hot) may therefore be optimistic by about 2 dB, which
+still meets the stretch row's 50 dBc with a wide margin. The wideband fit's h3 share at ss_hot was -65.4 dB of the signal,
 within 1.2 dB of the transistors' residue HD3 in the sine (review R10).
 
 ## SDR split (review R7)
