@@ -142,19 +142,21 @@ charge, not V_SG(I) - V_SG(I/2) (the kit gives 47 to 60 mV for that): the fallin
 swing coupled 8 to 9 % into the node before the other gate moved (design review F3).
 
 At the seven crossed corners (`make crossings`, benches/crossings/crossings.toml, the same rows and
-limits, array extracted with its drawn junctions), with the final stage:
+limits, array extracted with its drawn junctions), with the final stage. The glitch at fs_hot,
+ff_hot_low, ss_bcs_cold and ff_wcs_hot comes from `signoff sim benches/crossings/crossings.toml glitch
+--corner C`, the same bench run beside it. Every row is met, ff_wcs_hot's switch node by 0.6 mV:
 
 | row (limit) | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
 | headroom, mV (>= 50) | 83 | 106 | 69 | 84 | 107 | 62 | 201 |
 | rout, Mohm (>= 0.7) | 7.38 | 5.07 | 8.03 | 6.62 | 4.20 | 8.31 | 4.16 |
-| switch node, mV (<= 30) | - | - | - | - | - | - | - |
-| VDDL droop, mV (<= 30) | - | - | - | - | - | - | - |
-| skew, ps (<= 20) | - | - | - | - | - | - | - |
-| glitch, pV s (<= 1) | - | - | - | - | - | - | - |
-| both_off (= 0) | 0 | 0 | 0 | - | - | - | - |
-| latch logic errors (= 0) | 0 | 0 | 0 | - | - | - | - |
-| gates mismatches (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | - |
+| switch node, mV (<= 30) | 13.3 | 16.9 | 13.6 | 18.0 | 21.9 | 13.0 | 29.4 |
+| VDDL droop, mV (<= 30) | 15.2 | 25.4 | 14.3 | 24.6 | 27.1 | 15.3 | 26.3 |
+| skew, ps (<= 20) | 3.1 | 4.0 | 2.8 | 3.9 | 3.2 | 3.5 | 2.3 |
+| glitch, pV s (<= 1) | 0.48 | 0.55 | 0.47 | 0.53 | 0.50 | 0.40 | 0.78 |
+| both_off (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| latch logic errors (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| gates mismatches (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | array INL without mismatch, LSB | - | - | - | - | - | - | - |
 
 ## VDDL
@@ -191,6 +193,10 @@ min(I_up, I_down), summed over both gates) and the rest, the driver's own output
 | sf_cold | 12.3 | 9.5 | 0.10 | 2.6 |
 | sf_hot | 18.8 | 14.0 | 0.51 | 4.3 |
 | fs_cold | 11.6 | 9.1 | 0.19 | 2.3 |
+| fs_hot | 18.2 | 13.5 | 0.61 | 4.1 |
+| ff_hot_low | 18.9 | 14.0 | 1.05 | 3.8 |
+| ss_bcs_cold | 11.7 | 9.1 | 0.05 | 2.5 |
+| ff_wcs_hot | 21.5 | 14.9 | 1.49 | 5.1 |
 
 The shoot-through is an upper bound: it also counts a stack node sharing its charge with the output as
 the stack turns off. There is no static path from VDDL to VSS, because each gate's pull-up pair holds
@@ -205,9 +211,13 @@ above, the crossed corners from `make crossings`), VDDL as made against the floo
 | ss_cold | 269 (E2: 273) | 351 | 337 | 16 | 17 | 47 | 54 |
 | ss_hot | 399 (E2: 411) | 535 | 512 | 22 | 17 | 83 | 72 |
 | ff_cold | 286 (E2: 291) | 380 | 363 | 15 | 17 | 55 | 36 |
-| sf_cold | 282 | 357 | 337 (est.) | 16 | 17 | 37 | 55 |
-| sf_hot | 412 (E2: 428) | 543 | 515 (est.) | 22 | 17 | 69 | 63 |
-| fs_cold | 273 | 348 | 327 (est.) | 15 | 17 | 36 | 52 |
+| sf_cold | 282 | 357 | 342 | 16 | 17 | 43 | 55 |
+| sf_hot | 412 (E2: 428) | 543 | 518 | 22 | 17 | 72 | 63 |
+| fs_cold | 273 | 347 | 333 | 15 | 17 | 42 | 52 |
+| fs_hot | 403 (E2: 416) | 533 | 509 | 21 | 17 | 75 | 67 |
+| ff_hot_low | 416 | 540 | 513 | 21 | 17 | 80 | 61 |
+| ss_bcs_cold | 269 | 351 | 336 | 16 | 17 | 50 | 54 |
+| ff_wcs_hot | 416 (E2: 435) | 577 | 551 | 21 | 17 | 99 | 42 |
 
 Floor is the latch bench's floor_mv (the same definition as E2's, with the on switch's drain at 0 V;
 E2's figures are 4 to 19 mV higher, and the margin takes the higher of the two). VDDL is vddl_gen's output at rest in the switch_node bench, and
