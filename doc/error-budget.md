@@ -397,7 +397,8 @@ from VDDA), latch drivers, vddl_gen and clock 0.7 mW, logic 0.6 mW. Measured by 
 over both sequences.
 
 vddl_gen draws 63.1 uA from VDDD at tt at rest (latch bench, i_vddl_gen_ua; 55 to 64 uA over the
-four corners), of which 39.2 uA is the follower's bias and 15.7 uA its two mirror branches. The gate
+four corners): the follower's bias (39.2 uA by the mirror ratio, a few microamperes more because its
+sink's drain sits at VDDL) and 15.7 uA in its two mirror branches. The gate
 charge it delivers comes on top: 19 drivers x 15.1 fC x 100 MHz = 28.7 uA with every bit toggling,
 half that on random codes, so vddl_gen stays under 100 uA at tt (92 uA at most, 0.11 mW). The
 output stage swings the switch gates by VDDL instead of VDDD, so a driver's own energy falls: 95 fJ
