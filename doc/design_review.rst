@@ -3,7 +3,8 @@ Design review
 
 The design was reviewed twice before circuits were drawn: once on the first architecture (R1-R12) and
 once on the layout, sign-off, model and run-time parts (D1-D5). S1 came from a later reading of the
-calibration test. Each row gives the failing case that was shown, its severity, what was done about
+calibration test. The first release was then reviewed as built (F1-F15), and the second revision's
+changes to the driver, the extraction and the run time before they were built (E1-E4). Each row gives the failing case that was shown, its severity, what was done about
 it, and the test or run that now covers it. A run is a bench of a sign-off configuration
 (``signoff sim CONFIG BENCH --corner C`` or the whole ``signoff run CONFIG``); a test is a pytest case
 (``python3 -m pytest -q tests``). The status says what the last run showed.
@@ -130,3 +131,117 @@ wrong quantity.
      - an n-well tie in every site, the same for every unit
      - DRC of cs_array in `signoff run signoff/cs_array.toml`
      - covered: zero DRC errors (KLayout, the kit's maximal deck) in `signoff run signoff/cs_array.toml`, with an n-well tie in every site
+   * - F1
+     - CI passed only on an idle machine: with two or three simulations beside it every wideband process hit its 45 min time-out
+     - high
+     - the logic leaves the random-code transients (A and B run on dac_core driven at T and B); a short deck of the whole finstep with its logic gives power and the whole-circuit row; ``signoff run -j`` keeps the ngspice processes within the cores; time-outs at least twice a whole run's time
+     - clean-clone ``.ci/run`` on 8 cores, with its wall time and CPU time (user time and the benches' CPU in report.json)
+     - partly: the logic left the random-code transients, the jobs of a whole run stay within the cores, and every time-out was set from the benches' times; the CPU budget of 150 minutes is missed (signoff/pending: run_time, with the clean-clone run's figures)
+   * - F2
+     - the latch driver did not keep one switch on: its outputs crossed at 400-533 mV, while one switch alone carries a tenth of its cell only below 118-161 mV
+     - high
+     - low-swing final stage between VSS and an on-chip rail VDDL (vddl_gen), the switch turning on falls first
+     - run latch_driver at every corner (own row both_off = 0, fed by vddl_gen); ``make crossings``
+     - covered: both_off = 0 at the four corners in the sign-off run (latch_driver fed by vddl_gen and bias_mirror) and at the seven crossed corners (``make crossings``)
+   * - F3
+     - the interlock's 131.7 mV common-source move was put down to V_SG(I) - V_SG(I/2), which the kit gives as 47-60 mV
+     - low
+     - error budget corrected: the rest is gate charge, 8-9 % of a gate's swing coupling into the common-source node
+     - error budget, Switch node
+     - fixed in the error budget
+   * - F4
+     - ff_wcs_hot: the on-switch nears triode at full scale, switch node 41.1 mV and glitch 1.14 pV s
+     - medium
+     - the low-swing stage, which moves the gates and so the node less
+     - ``make crossings`` (switch_node and glitch at ff_wcs_hot)
+     - fixed: at ff_wcs_hot the switch node reads 29.4 mV and the glitch 0.78 pV s with the low-swing stage (``make crossings``; three recorded attempts in the error budget, Switch node)
+   * - F5
+     - the binary cells' common-source nodes were outside the switch-node row (25.8 mV at ss_hot, 36.1 mV at ff_wcs_hot)
+     - medium
+     - the row takes every cell, unary and binary
+     - run switch_node at every corner; tests of finstep.switch_node with a binary node as the worst; ``make crossings``
+     - covered: the switch_node row takes all 19 cells, 12.8 to 14.1 mV worst over the four corners in the sign-off run (binary cells 9.3 to 11.3 mV), 29.4 mV at ff_wcs_hot
+   * - F6
+     - VBC kickback was budgeted at 0.7 mV; full-swing gates give 6-8 mV pp with all cells toggling
+     - medium
+     - error budget corrected, with the low-swing stage's figure
+     - error budget, Bias lines, with its run
+     - fixed in the error budget: 2.6 mV pp on VBC at tt with the low-swing stage, from a variant of the switch_node deck run once; the output effect (about 0.07 LSB) is scaled from the review's figure, not simulated
+   * - F7
+     - the skew row could not fail: one lumped clock net, identical drivers, no mismatch
+     - medium
+     - a second row, skew_mismatch, runs the switch_node bench at tt over 5 fixed mismatch seeds, each driver drawing apart; the skew row's text says that it has one lumped clock net and no mismatch
+     - run switch_node (row skew)
+     - covered: skew_mismatch 6.7 to 8.2 ps over the 5 seeds against 3.1 ps without mismatch at tt (limit 20); a drawn clock spine goes with the next drawn block
+   * - F8
+     - the map cancels linear gradients but not a bowl: a 1 % bowl at the corner unit gives INL 0.159 LSB, an x-bowl 0.267
+     - medium
+     - thermometer order chosen against the bowls, bounded by the map check
+     - the map check's printed sensitivities at most 0.1 LSB per 1 %
+     - open: goes with the next drawn block, when the array is redrawn beside the switch row; the map is as in the first release
+   * - F9
+     - the merged extraction handed the kit zero junction areas, so the common-source nodes carried the kit's defaults (21.76 um2 on 13 cells against 16.96 drawn)
+     - high
+     - the whole-DAC extraction is built from signoff's flat extraction, fingers grouped per cell with their areas and perimeters summed and pre_layout=0; it fails on as = 0 or an area more than 1 % off
+     - ``make extract`` (fails on as = 0 or a 1 % area error, prints the device count and each cell's capacitances) and its tests; glitch and switch_node at every corner on it
+     - fixed: ``make extract`` merges signoff's 716 devices into the schematic's 38 with summed areas and pre_layout=0 and fails on a zero area or a node 1 % off; the common-source nodes carry the drawn 16.96 um2; glitch and switch_node rerun at the four corners (error budget and design document, Extraction)
+   * - F10
+     - C0 and C1 have all their units on the ring next to the dummies: a 1 % shift of the ring gives INL 0.198 LSB, DNL 0.158
+     - medium
+     - ring sites shared among the unary cells within five cells a column
+     - the map check's ring sensitivity at most 0.1 LSB
+     - open: goes with the next drawn block, when the array is redrawn; the kit models no LOD or well proximity, so no simulation shows it
+   * - F11
+     - drain-bus wiring unequal: 126.7-169.2 fF, a 42.5 fF spread from neighbour coupling
+     - medium
+     - equal neighbours for every drain track (shield or pitch)
+     - the extraction prints the spread, at most 5 fF
+     - open: goes with the next drawn block; ``make extract`` prints each cell's drain-bus capacitance
+   * - F12
+     - the layout picture cannot check the map
+     - low
+     - a map figure with a colour a cell, a caption and a 1:1 inset
+     - the picture in the documents
+     - open: goes with the next drawn block
+   * - F13
+     - figures kept in four to six places, and they disagree
+     - low
+     - one generated table (the datasheet's); the README gives key parameters and views
+     - reading
+     - open: goes with the next drawn block's documents; the README's table and the datasheet's are both generated from the same sign-off run
+   * - F14
+     - the xschem leaves are not drawn schematics: devices joined by generated labels, no wires, no symbols
+     - low
+     - wired schematics with symbols
+     - an xschem render of each leaf
+     - partly: vddl_gen is drawn with wires, supply labels and a symbol; the other leaves are still joined by labels and go with the next drawn block
+   * - F15
+     - the model's SFDR was about 1 dB optimistic against a transistor sine (residue HD3 -65.55 dBc against the model's -68.16 at ss_hot)
+     - medium
+     - calibration bases settled longer or their drift fitted out; step shapes indexed by start and end code; a sine comparison outside CI
+     - ``make model-sine`` at a slow corner (residue HD3 within 2 dB, recorded in the error budget); run model at ss_cold and ss_hot (row sdr_err)
+     - partly: sdr_err in the sign-off run at ss_cold and ss_hot; the sine's residue HD3 reads 1.71 dB (ss_cold) and 2.10 dB (ss_hot) from the transistors', so ss_hot misses the 2 dB by 0.1 dB (signoff/pending: model_sine_hd3); the datasheet quotes the model's SFDR as up to about 2 dB optimistic
+   * - E1
+     - a 120 CPU-minute CI is out of reach by simulator settings alone
+     - high
+     - the logic leaves the random-code transients; a sampling source without the tenth-step restart; signoff's jobs within the cores; budget 150 CPU-minutes, time-outs at least twice a whole run
+     - clean-clone ``.ci/run``; ``make numerics``
+     - partly: as F1; the triangle sampler was measured on the numerics ladder and not taken (less accurate at trtol 7, 1.3 times the time at trtol 1); the SDR-visible residue is printed beside the ladder's figure (signoff/pending: numerics, run_time)
+   * - E2
+     - VDDL at 0.45 V less its droop is below the off-switch floor when hot, and a replica of the common-source node moves the wrong way with temperature
+     - high
+     - VDDL tracks the off-switch floor; the band is shown at every corner
+     - run latch_driver fed by vddl_gen at every corner (both_off) and at the crossed corners; error budget, VDDL
+     - covered: VDDL 351 mV at ss_cold, 449 at tt and 535 at ss_hot at rest (latch bench), 42 to 99 mV above the off-switch floor after droop and 3 sigma of the LSB switch's V_T at every corner and crossed corner (error budget, VDDL); both_off = 0 everywhere
+   * - E3
+     - the proposed final stage shorts VDDL to VSS at every event
+     - high
+     - no path from VDDL to VSS at any instant; the decoupling sized from the measured charge
+     - run latch_driver (I(VDDL) per event, gate charge and shoot-through apart); run switch_node (own row VDDL droop at most 30 mV)
+     - covered: shoot-through at most 0.05 to 0.42 fC an event against 9.1 to 13.4 fC of gate charge (latch bench); vddl_droop 14.0 to 23.1 mV over the four corners (limit 30), 27.1 mV at worst over the crossed corners
+   * - E4
+     - four ring sites for every unary cell contradicts five tracks a column
+     - medium
+     - sensitivity bounds instead of a count, five cells a column kept
+     - the map check; DRC and LVS of cs_array
+     - open: goes with the next drawn block, with F8 and F10

@@ -11,7 +11,7 @@ wideband random code sequence; matching carries it, as there is no calibration.
  CLK ───────────► input register, rising CLK └─ B3..B0:  lower nibble, straight through
                   resets to 0x80                         │
  CLK ─► clock buffer (sg13g2_buf_16) ─► 19 latch drivers (capture on falling CLK; GP = not D, GN = D,
-                                        low crossing so both PMOS switches are never off together)
+         vddl_gen ─► VDDL ─────────────► gates swing VSS..VDDL, the switch turning on falls first)
                                                          │ GP18..GP0, GN18..GN0
  IREF ─► bias_mirror ─► VBP, VBC ─► cs_array ─► 19 sw_pair ─► OUTP, OUTN ─► rload (2 x 250 ohm rppd)
          (cascode bias)   15 unary cells of 16 units,          + 2 pF each (bench)
@@ -20,14 +20,16 @@ wideband random code sequence; matching carries it, as there is no calibration.
 
 Levels: `finstep` (spice/finstep.spice) holds the logic and `dac_core` (spice/dac_core.spice: clock
 buffer, latch drivers, `dac_array`). `dac_array` (spice/dac_array.spice) is bias, sources, switches and
-loads with no clocked part, so DC benches drive its gates from ideal sources. Leaf cells are xschem
-schematics in xschem/ (latch_driver, sw_pair, cs_array, bias_mirror, rload). The logic is SystemVerilog
+loads with no clocked part, so DC benches drive its gates from ideal sources, and vddl_gen, which makes
+the drivers' low output rail VDDL from a branch of bias_mirror. Leaf cells are xschem schematics in
+xschem/ (latch_driver, sw_pair, cs_array, bias_mirror, rload, vddl_gen). The logic is SystemVerilog
 in rtl/, synthesised by Yosys to sg13g2_stdcell and written as a SPICE subcircuit by
 scripts/logic_netlist.py. The current-source array cs_array is also drawn: layout/cs_array.tcl is Magic
 Tcl that places the 255 unit sources and 19 cascodes in a 16 x 16 common-centroid grid inside a ring of
 dummies, with an n-well tie in every site and a slit VDDA mesh fed from both sides (doc/cs_array.png).
-The whole DAC is simulated with the project's own C-only extraction of that drawing in place of the
-array's schematic; the other cells stay schematic with their estimated wire loads.
+The whole DAC is simulated with the project's merge of signoff's C-only extraction of that drawing
+(fingers merged per cell with their drawn junctions) in place of the array's schematic; the other cells
+stay schematic with their estimated wire loads.
 
 The characterisation is the Python package finstep/ (numpy, scipy): stimulus, waveform reader, polyphase
 fit, static INL and DNL, the wideband command bench, the glitch, switch-node and array posts, the
@@ -51,8 +53,9 @@ not contain. Python packages (numpy, scipy, matplotlib, pytest) are installed by
     make test        # the tests: pytest, then `signoff run` on each configuration, then signoff/pending
 
 `make wideband` builds the netlists, the layout and its extraction, and runs `signoff sim
-signoff/finstep.toml wideband --corner tt`: two concurrent transistor transients of sequences A and B
-(2.24 us each), fitted, and prints the figures. `make test` is what CI runs (`.ci/run`). It runs
+signoff/finstep.toml wideband --corner tt`: transistor transients of sequences A and B on dac_core
+driven at T and B (2.24 us each) and of the whole finstep with its logic on 60 codes, fitted, and prints
+the figures. The ngspice processes of a run stay within the machine's cores (`nproc`). `make test` is what CI runs (`.ci/run`). It runs
 `signoff run` on signoff/cs_array.toml (the drawn array alone: DRC, LVS, its array bench and its planted
 fault) and on signoff/finstep.toml (the whole DAC). Only a last line of **SIGNOFF PASS** from `signoff
 run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending,
@@ -63,7 +66,8 @@ Other targets: `make netlists`, `make logic-netlist`, `make logic-tb`, `make lay
 `make model` (the model bench at ss_cold and ss_hot). Longer runs outside CI, whose results are in the
 error budget: `make numerics` (the simulator-settings ladder), `make crossings` (each block's shortest
 bench at seven crossed corners), `make array-rc` (the supply drop across the array by an R-and-C
-extraction) and `make model-sine` (a transistor sine near fs/3 against the model at a slow corner). One
+extraction), `make model-sine` (a transistor sine near fs/3 against the model at a slow corner) and
+`make logic-record` (sequence A through the whole finstep and through dac_core at tt and ss_hot). One
 bench at one corner while designing: `signoff sim signoff/finstep.toml BENCH --corner tt`.
 
 ## Results
@@ -161,7 +165,7 @@ switch node (41.1 mV) and the glitch (1.14 pV s) miss their rows. signoff labels
   are command benches (finstep/wideband.py, finstep/model.py, scripts/logic_tb.sh, scripts/flow.py)
 - flow/: the OpenROAD flow's configuration, constraints and hooks for the logic
 - finstep/: the characterisation package and the behavioural model; stimulus/: the committed stimulus
-  of sequences A, B and C (from finstep.codes)
+  of sequences A, B, C and D (from finstep.codes)
 - tests/: pytest cases; tests/cases/: the calibration DAC; tests/faults/: planted faults of the sign-off runs
 - signoff/: the two configurations, the locked limits (a copy of the lock) and the pending list
 - doc/: design document, datasheet, error budget, review table, design failures, the layout picture

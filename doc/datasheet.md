@@ -7,8 +7,8 @@ mid-scale. One LSB is 1.96 mV differential. There is no trim and no calibration.
 the matching of a common-centroid array of 255 unit current sources.
 
 The IP contains an input register with a thermometer decoder in the kit's standard cells, 19 latch
-drivers, 19 PMOS switch pairs, the cascoded current-source array, a cascode bias mirror and the two load
-resistors. The integrator supplies the clock, the codes, a reference current into IREF and the two
+drivers, a generator of their low output rail VDDL, 19 PMOS switch pairs, the cascoded current-source
+array, a cascode bias mirror and the two load resistors. The integrator supplies the clock, the codes, a reference current into IREF and the two
 supplies.
 
 ## Block diagram
@@ -16,7 +16,8 @@ supplies.
 ```
  D7..D0 ──► input register ──► 4-to-15 thermometer ──► T14..T0 ─┐
  RST_N ───► (rising CLK,        decoder                          ├─► 19 latch drivers ──► GP, GN
- CLK ─────►  resets to 0x80) ─────────────────────────► B3..B0 ──┘   (falling CLK)          │
+ CLK ─────►  resets to 0x80) ─────────────────────────► B3..B0 ──┘   (falling CLK,          │
+                                                                      gates VSS..VDDL)     │
    │                                                                    ▲                 ▼
    └──────────────────────────► clock buffer ───────────────────────────┘     19 switch pairs
                                                                                           │
@@ -124,7 +125,9 @@ Runs:
 
 The SFDR row, the yield and the noise come from the behavioural model, which takes its parameters from
 block runs at the corner on the extracted array and agrees with a transistor run of a fresh sequence
-within the agreement row above. The yield counts the draws of the unit errors that meet both INL within
+within the agreement row above. Against a transistor sine near fs/3 the model's third harmonic reads
+1.7 dB (ss_cold) and 2.1 dB (ss_hot) below the transistors' (error budget, Behavioural model), so the
+SFDR row should be read as up to about 2 dB optimistic. The yield counts the draws of the unit errors that meet both INL within
 0.8 LSB and DNL within 0.5 LSB. ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the noise is an estimate: the .noise density of the differential output at mid-code,
 integrated to fs/2. The setup and hold slack are those of the logic as routed by the kit's OpenROAD flow.
@@ -146,10 +149,8 @@ settling, so CLK must keep a duty cycle near 50 %.
 | output settles | within the following half period |
 
 The latency is therefore half a clock period from the capturing edge, plus the clock buffer and the
-latch driver. At tt the clock buffer delays CLK by 115 ps (dac_core transient), and the latch driver
-takes 124 ps from its clock to the crossing of its outputs (`signoff sim signoff/finstep.toml
-latch_driver --corner tt`, 183 ps at ss_cold). The gates of all 19 cells cross within the skew row
-above. The testbenches change D at mid-period, 5 ns away from either CLK edge. The routed logic was timed
+latch driver, whose delays are given in the error budget (Timing). The gates of all 19 cells cross
+within the skew rows above. The testbenches change D at mid-period, 5 ns away from either CLK edge. The routed logic was timed
 with D7..D0 and RST_N valid 1 to 4 ns after the rising edge, and meets it with the slack in the table.
 
 After RST_N rises, the register holds 0x80 through two rising edges (its release passes a two-flop
@@ -172,7 +173,9 @@ be as quiet as the microcontroller's other analog references.
 ## Supplies and decoupling
 
 VDDA carries the array's constant 1 mA, which is steered but never switched off, plus the bias current.
-VDDD carries the switching current of the register, the decoder, the clock buffer and the latch drivers.
+VDDD carries the switching current of the register, the decoder, the clock buffer and the latch drivers,
+and the current of the VDDL generator (about 63 uA at rest and up to 92 uA with every bit toggling, at
+tt). VDDL has no pin. It is decoupled inside every latch driver by 1.9 pF of MIM to VSS.
 The two supplies should reach the IP separately, each with its own decoupling to VSS, so that the
 switching current of VDDD does not flow in the VDDA connection. The IP contains no capacitor between a
 supply and VSS.
@@ -186,7 +189,10 @@ outputs through the switch overlap capacitance, with the supplies ideal.
 
 Finstep contains no feedback amplifier and no self-biased block, so it has no stability or start-up
 row. The bias mirror is a cascoded diode that takes its current from IREF, and it settles as soon as
-the integrator's reference flows. The latch drivers power up in an unknown state, and each falling
+the integrator's reference flows. The VDDL generator is a source follower fed from a branch of the
+same mirror, with no loop. Until VDDL is up, every switch gate sits at 0 V, so both switches of every
+cell conduct and the outputs sit at mid-scale. While the latch drivers are still unresolved at power-up,
+their output stages can briefly conduct from VDDL to VSS. The latch drivers power up in an unknown state, and each falling
 CLK edge writes them from the register. Holding RST_N low with CLK running for a few periods
 therefore puts the register and every latch driver at the mid-scale code.
 

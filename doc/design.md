@@ -71,10 +71,21 @@ follows D by one period from the D edge. The decoder's settling and the register
 half a period. RST_N low sets the register to 0x80 asynchronously, and its release passes a two-flop
 synchroniser, so the register captures D first at the third rising edge after RST_N rises.
 
-The latch driver is a master-slave latch. Its slave is a pair of clocked inverters whose pull-ups act on
-CLK and whose pull-downs act one inverter later, so the gate of the switch that turns on falls before
-the other gate rises, and the two cross near 0.4 VDDD. This lowered crossing bounds the excursion of the
-cell's common-source node (error budget, Switch node).
+The latch driver is a master-slave latch whose output stage swings the switch gates between VSS and a
+low rail VDDL, not the full VDDD. Each gate has an NMOS pull-down to VSS and an NMOS pull-up from VDDL,
+both series pairs of one slave node and the inverse of the other, so a gate's pull-up and pull-down
+never conduct together and nothing flows from VDDL to VSS. The pull-ups wait for a slow inverter, so the
+gate of the switch turning on falls first and the other rises only to VDDL about 30 ps later. The
+switch turning off therefore never takes the cell's whole current away before its partner carries it,
+and its gate moves 0.35 to 0.53 V instead of 1.2 V, which moves the common-source node less.
+
+VDDL comes from vddl_gen, which takes 7.84 uA (two units) from a branch of bias_mirror, so IREF stays
+the only reference. VDDL is V_GS of a small NMOS at high current density less V_GS of a wide NMOS
+follower in weak inversion. The difference rises with temperature about as fast as the off-switch floor
+does (the lowest VDDL at which the off switch passes at most 0.05 % of its cell). Its level and the band
+it must stay in are in the error budget (VDDL). There is no feedback loop and no self-biased node in it.
+The decoupling is one MIM in every latch driver. With VDDL absent every gate sits at 0 V, so both
+switches of every cell are on and the outputs sit at mid-scale.
 
 ## Blocks and ports
 
@@ -83,11 +94,12 @@ cell's common-source node (error budget, Switch node).
 | finstep | spice/finstep.spice | VDDA VDDD VSS CLK RST_N D7..D0 IREF OUTP OUTN |
 | finstep_logic | rtl/finstep_logic.sv, rtl/thermo_decoder.sv | VDDD VSS CLK RST_N D7..D0 T14..T0 B3..B0 |
 | dac_core | spice/dac_core.spice | VDDA VDDD VSS CLK T14..T0 B3..B0 IREF OUTP OUTN |
-| dac_array | spice/dac_array.spice | VDDA VSS GP18..GP0 GN18..GN0 IREF OUTP OUTN |
-| latch_driver | xschem/latch_driver.sch | VDDD VSS CLK D GP GN |
+| dac_array | spice/dac_array.spice | VDDA VDDD VSS GP18..GP0 GN18..GN0 IREF OUTP OUTN VDDL |
+| latch_driver | xschem/latch_driver.sch | VDDD VDDL VSS CLK D GP GN |
 | sw_pair | xschem/sw_pair.sch, parameter wt | VDDA CS GP GN OUTP OUTN |
 | cs_array | xschem/cs_array.sch, layout/cs_array.tcl | VDDA VBP VBC C14..C0 CB3..CB0 |
-| bias_mirror | xschem/bias_mirror.sch | VDDA VSS IREF VBP VBC |
+| bias_mirror | xschem/bias_mirror.sch | VDDA VSS IREF VBP VBC IBIAS |
+| vddl_gen | xschem/vddl_gen.sch | VDDD VSS IBIAS VDDL |
 | rload | xschem/rload.sch | OUTP OUTN VSS |
 
 dac_core is dac_array with the 19 latch drivers and the clock buffer (the kit's sg13g2_buf_16), which
@@ -174,15 +186,15 @@ where this ratio first falls 3 dB below 1, found on a 1 MHz grid and refined by 
 
 | bench | what it runs | figures |
 |---|---|---|
-| wideband | `python3 -m finstep.wideband`: decks A and B of the whole DAC as two ngspice processes (gear, reltol 1e-3, 500 ps max step, KLU), then the fit | sdr_db, bw_mhz, b_pp_lsb, power_mw, sdr_fresh_err_db, lead-tap and h2, h3, b shares |
+| wideband | `python3 -m finstep.wideband`: decks A and B on dac_core driven at T and B, and deck D of the whole finstep with its logic on 60 codes (gear, reltol 1e-3, 500 ps max step, KLU), then the fit | sdr_db, bw_mhz, b_pp_lsb, sdr_fresh_err_db, lead-tap and h2, h3, b shares from A and B; power_mw and convert_err_lsb from D |
 | static | .dc of dac_array over the 256 codes, gates from ideal sources | inl_abs_lsb, dnl_abs_lsb, gain_err_pct, offset_lsb |
 | array | .op of cs_array alone, drains at 125 mV | inl_abs_lsb, dnl_abs_lsb of the drawn array |
 | headroom | .dc of dac_array at codes 0 and 255, VDDA swept down and the outputs pushed up | margin_mv, v_iref |
 | rout | .ac of unary cell 18 steered to a 279 mV source at 33.3 MHz | z_unit_mohm |
 | kit_numbers | unit and switch V_SG, gate capacitances, output capacitance | for the error budget only |
-| switch_node | dac_core for 52 ns with every bit toggling | cs_excursion_mv, skew_ps |
+| switch_node | dac_core for 52 ns with every bit toggling | cs_excursion_mv over every cell, skew_ps, vddl_droop_mv |
 | glitch | dac_core for 33 symbols, each pick scheduled a, a, b, a | glitch_pvs |
-| latch_driver | one latch driver on the 8u bench pair and one on the project's pair | crossing, delay, excursion, energy, both_off |
+| latch_driver | one latch driver on vddl_gen and bias_mirror, driving the project's switch pair | crossing, delay, excursion, VDDL against the off-switch floor, gate charge and shoot-through from VDDL, both_off |
 | gates | the logic netlist in ngspice through reset and all 256 codes | mismatches, power_mw, energy_pj |
 | logic | `bash scripts/logic_tb.sh`: the RTL testbench in Icarus | failures |
 
@@ -211,15 +223,15 @@ kit_numbers gives V_SG of one unit source at I_u with V_SD 0.25 V, V_SG of a una
 with V_SD 0.3 V, the gate capacitances at 100 MHz, and the capacitance on each output of dac_array at
 code 128 besides the 2 pF, read from its RC pole.
 
-The latch driver bench runs two copies of the driver from their own supplies and clocks, with the same
-D. Copy 1 drives an 8u switch pair (l 0.13u, bulks on VDDA) and copy 2 the project's sw_pair at weight
-16. Each common-source node gets 62.75 uA and 30 fF to VDDA, and each gate line 10 fF. CLK starts high
-and falls at 5 ns + jT with edges like the clock buffer's. D moves 0.3 ns after each rising edge, falls
-for the capture at 35 ns and rises for the one at 45 ns. The bench prints the crossing, the delay from
-CLK to the crossing, the common-source excursion over each period after a transition, the output edges,
-the energy from VDDD, the CLK input capacitance, and for copy 2 the least gate drive of the more-on switch.
-both_off is 1 when that drive falls below v_off_mv, at which one switch carries a tenth of the cell's
-current.
+The latch driver bench runs one driver from VDDL as the DAC makes it: IREF into bias_mirror, whose IBIAS
+branch feeds vddl_gen from its own copy of VDDD. The driver drives the project's sw_pair at weight 16,
+whose common-source node gets 62.75 uA and 30 fF to VDDA, and each gate line 10 fF. CLK starts high and
+falls at 5 ns + jT with edges like the clock buffer's, and D moves 0.3 ns after each rising edge. An
+ammeter in VDDL integrates its current over each event and splits it into the charge that reaches the
+switch gates and the shoot-through of the output stage. Two single switches give the off-switch floor
+(the lowest VDDL that keeps the off switch at 0.05 % of its cell) and v_off_mv, the gate drive at which
+one switch carries a tenth of the cell's current. both_off is 1 when the more-on switch's least drive
+falls below v_off_mv. After the events a 30 uA step of load on VDDL gives its load shift.
 
 ### Logic
 
@@ -275,9 +287,14 @@ class's normalised step response, plus the periodic offset b:
 
     y[j, r] = Y(c_j) + b[r] + sum_m sum_q A_q[j - m] (g_q[m, r] - 1)
 
-The step responses come from dac_core transients without the logic, at three base codes (a switching
-cell's common-source node steps by an amount that depends on which output is high) and with 8 and 15
-unary cells switching together. A .noise run at mid-code (Sparse solver) gives the noise estimate, and
+The step responses come from dac_core transients without the logic. Each base is held 10 symbols
+before its step, and the base's remaining drift is taken out of each step pair as a line through the
+two levels at the same code around it. A unary step's shape is quadratic in its start and end code
+(six terms fitted to seven steps, from one cell up to 16 <-> 128 and 128 <-> 240), because a switching
+cell's common-source node steps by an amount that depends on which output is high, and a shape indexed
+by the midpoint code misses a term in step x midpoint squared (design review F15). The levels the
+transients settle to differ from the .op's transfer by a small cubic in the code, which is fitted to the
+calibration's held codes and added to Y(c). A .noise run at mid-code (Sparse solver) gives the noise estimate, and
 the bench fails unless each load resistor makes its thermal noise. The transistors' run of the fresh
 sequence C (seed 20250103, 200 codes with the worst-case picks) is simulated beside the calibration and
 never used to build the model. sdr_err_db compares the model's SDR of C with the transistors', both from
@@ -310,7 +327,8 @@ Each unary cell's common-source node (the cascode drain) carries 16.96 um2 of ju
 wiring (11.86 fF on C14, 13.15 fF on C0), and its drain bus 55.68 um2 and 125.9 to 168.2 fF (C14 125.9,
 C12 146.9, C13 168.2, the other twelve 138.8 to 144.2), a spread of 42.3 fF. The binary cells' common-source
 nodes carry 8.50, 4.52, 2.56 and 1.48 fF (B3 to B0). With the drawn junctions the dac_core benches read as
-follows, against the earlier merge (both on the extracted array, the other cells schematic):
+follows with the first release's full-swing driver, against the earlier merge (both on the extracted
+array, the other cells schematic):
 
 | corner | glitch, pV s, earlier | glitch, pV s | switch node, mV, earlier | switch node, mV |
 |---|---|---|---|---|
@@ -320,7 +338,8 @@ follows, against the earlier merge (both on the extracted array, the other cells
 | ff_cold | 0.638 | 0.602 | 26.21 | 28.30 |
 
 The common-source nodes lost 4.8 um2 of junction on 13 cells, so their excursion grew by up to 2.1 mV and
-leaves 0.14 mV to the 30 mV limit at ss_hot. The worst glitch pick is 15 to 16 at every corner.
+left 0.14 mV to the 30 mV limit at ss_hot. The worst glitch pick was 15 to 16 at every corner. The
+low-swing driver then took the switch node to 13 to 14 mV (error budget, Switch node).
 
 ### Longer runs
 

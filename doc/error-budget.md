@@ -394,7 +394,7 @@ over the four corners. Pole: 1/(2 pi x 276 ohm x 2.179 pF) = 265 MHz at ss_hot (
 
 <= 2.5 mW at tt (limit 3.5): array 1.2 mW (1 mA from 1.2 V), bias 0.05 mW (IREF and the IBIAS branch
 from VDDA), latch drivers, vddl_gen and clock 0.7 mW, logic 0.6 mW. Measured by the wideband bench
-over both sequences.
+on deck D, the whole finstep with its logic on 60 random codes.
 
 vddl_gen draws 63.1 uA from VDDD at tt at rest (latch bench, i_vddl_gen_ua; 55 to 64 uA over the
 four corners): the follower's bias (39.2 uA by the mirror ratio, a few microamperes more because its
@@ -709,8 +709,8 @@ a key keep signoff's 30 (static's samples take 17 s each).
 Outside CI, `make crossings` runs each block's shortest bench once at seven corners that the
 specification's four do not reach, through benches/crossings/crossings.toml (`signoff run --only spec`,
 two ngspice at once, about 40 min; the array extracted as in the whole-DAC runs). Its rows copy the
-project's limits. The lowered crossing rests on the latch driver's NMOS beating its PMOS, so the
-process skews matter most there.
+project's limits. The low-swing stage's order of events rests on its slow inverters' PMOS against the NMOS
+of the pull-downs, so the process skews matter most there.
 
 | corner | process | VDDA, VDDD | temperature | rppd, MIM |
 |---|---|---|---|---|
@@ -720,27 +720,9 @@ process skews matter most there.
 | ss_bcs_cold | ss | 1.08 V | -40 C | bcs |
 | ff_wcs_hot | ff | 1.32 V | 105 C | wcs |
 
-| row (limit) | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
-|---|---|---|---|---|---|---|---|
-| headroom, mV (>= 50) | 83 | 106 | 69 | 84 | 106 | 62 | 198 |
-| rout, Mohm (>= 0.7) | 6.62 | 4.42 | 7.23 | 5.86 | 3.63 | 7.50 | 3.62 |
-| switch node, mV (<= 30) | 23.7 | 27.5 | 23.6 | 26.1 | 24.2 | 26.7 | **41.1** |
-| skew, ps (<= 20) | 2.4 | 2.7 | 2.7 | 3.0 | 2.1 | 3.4 | 1.6 |
-| glitch, pV s (<= 1) | 0.71 | 0.78 | 0.65 | 0.71 | 0.67 | 0.57 | **1.14** |
-| latch logic errors (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| gates mismatches (= 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| both switches off together | yes | yes | yes | yes | yes | yes | yes |
-| array INL without mismatch, LSB | 0.005 | 0.006 | 0.005 | 0.005 | 0.007 | 0.005 | 0.007 |
-
-These figures are from `make crossings` with the 0.8u, 0.18u switch (39.7 min wall and 60 CPU-minutes,
-beside the whole-DAC sign-off run). The first pass, with the former 16u, 0.13u switch, read the glitch
-over 1 pV s at sf_cold (1.04), sf_hot (1.17), fs_hot (1.09), ff_hot_low (1.001) and ff_wcs_hot (1.59),
-and the switch node at 32.7 mV at ff_wcs_hot. The new switch clears the glitch at six crossed corners.
-
-The latch driver works at every crossed corner, and sf does not raise its crossing. Two rows miss, both
-at ff_wcs_hot, where the on-switch's V_SG is the lowest and the swing the largest (276 mV). With its
-output high the switch has only about 130 mV across it, so the common-source node follows its output,
-and the node falls 41.1 mV while the new switch's drain is still low. A narrower switch would lift the
-node, but the lift comes out of the cascode's headroom, whose margin at ss_cold is now 58 mV against
-50, so both misses are listed, not mended. The glitch there (1.14 pV s) tracks the wcs load resistance.
-No crossing was mended, so there is no configuration of mended crossings in CI.
+The figures of the final low-swing stage at every crossed corner are in the table of the Switch node
+section: every row is met, and both switches are never off together at any of them. With the
+first release's full-swing driver the same run read the switch node at 41.1 mV and the glitch at
+1.14 pV s at ff_wcs_hot, where the on-switch nears triode at full scale (design review F4), and both
+switches were off together at every crossed corner. The low-swing stage moves the gates, and so the
+node, less, which mended both. No crossing needed a configuration of its own in CI.

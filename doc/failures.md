@@ -254,3 +254,98 @@
   only a warning, and a path with nothing timed reads INF, which a min-0 row would pass.
 - Fix: the script fails unless `check_setup -verbose` prints nothing and every slack is a finite
   number.
+
+## Wideband: the triangle sampler read 4.4 dB low at ss_cold (finstep.wideband simulator settings)
+- What failed: with the XSPICE triangle at 1 GHz in place of the T/20 PWL grid (trtol 7), deck A at
+  ss_cold read SDR 52.9 dB against 57.3 dB with the grid, and 0.118 against 0.031 LSB RMS after a
+  constant and h1 on the numerics ladder at tt.
+- Cause: the grid's restarts after every corner also keep the step short through the output
+  transition. Without them the step grows across the edge after the falling clock.
+- Fix: the bench keeps the grid. The triangle at trtol 1 is more accurate (0.022 LSB after h1) but
+  takes 1.3 times as long (error budget, Numerics).
+
+## Wideband: the ideal calibration DAC refused with the triangle sampler (finstep.wave)
+- What failed: the record of the ideal DAC was refused as non-uniform.
+- Cause: after the clock corners ngspice took steps below the printed digits and wrote the same time
+  stamp several times.
+- Fix: the reader keeps a repeated time stamp once when its values repeat (within 1 nV and 1 pA) and
+  refuses it otherwise.
+
+## Wideband: sequence A with and without the logic differ by up to 1.48 dB (finstep.wideband; open)
+- What failed: at the bench's setting the SDR of A through the whole finstep and through dac_core
+  driven at T and B differ by 0.70 dB at tt, 1.48 dB at ss_cold and 0.05 dB at ss_hot (`make
+  logic-record`), against 0.1 dB.
+- Cause: the simulator's own error in the steps after the falling edge. The settled phases 0 to 10
+  agree to 0.0003 LSB RMS, b within 0.024 LSB and the bandwidth within 0.21 %.
+- Not mended: showing 0.1 dB needs both runs nearer the converged reference (signoff/pending,
+  logic_record).
+
+## Numerics ladder: a cheapest setting printed when only the reference had run (finstep.ladder)
+- What failed: with the rungs missing the ladder still named a cheapest setting.
+- Fix: the ladder names one only when every rung and the reference ran.
+
+## Array extraction: the kit's default junctions on the common-source nodes (scripts/extract_array.py)
+- What failed: Magic's merged extraction wrote as = 0 on most devices, so the kit's sg13_lv_pmos used
+  its own junction areas from w and ng (21.76 um2 on 13 common-source nodes, 5.44 on C4, against 16.96
+  drawn), with no pre_layout=0 (design review F9).
+- Fix: the whole DAC's array is built from signoff's flat extraction, each cell's fingers merged with
+  their areas and perimeters summed and pre_layout=0, and the script fails on a zero area or a node 1 %
+  off signoff's. The switch node rose by up to 2.1 mV (ff_cold) and the glitch fell by about 5 %.
+
+## Model: calibration bases still drifting after a large move (finstep.model)
+- What failed: after 128 -> 16 a base held 6 symbols still drifted, by up to 0.018 LSB and about
+  0.002 LSB a symbol 10 to 22 symbols later, which bent the step shapes (design review F15).
+- Fix: 10 symbols of settling, and each step pair's drift removed as a line through the two
+  same-code levels around it.
+
+## Model: third harmonic 4 to 9 dB low against a transistor sine (finstep.model)
+- What failed: with shapes indexed by the midpoint code, and then with shapes quadratic along the
+  step's path, the model's residue HD3 at ss_hot read 4 to 9 dB below the transistors' sine.
+- Cause: the levels the transients settle to differ from the .op's transfer by a cubic in the code
+  (0.032x + 0.012x^2 - 0.065x^3 LSB at ss_hot). The .op drives the gates from ideal sources and the
+  transients from the latch drivers, which is the likely reason, not yet shown.
+- Fix: step shapes quadratic in start and end code, and the .op transfer shifted by the cubic fitted
+  to the calibration's held codes. HD3 now reads within 1.71 dB at ss_cold and 2.10 dB at ss_hot
+  (signoff/pending, model_sine_hd3).
+
+## Sine comparison: quantisation of the previous code in the residue (finstep.model_sine)
+- What failed: with a per-phase fit on the current code alone both SFDRs read -60.5 dBc.
+- Cause: through the settling, the previous code's quantisation leaks into every phase.
+- Fix: the per-phase fit takes a constant and the current and previous codes. With three or more codes
+  the fit absorbs 1.3 to 2 dB of a real HD3, which the tests check.
+
+## Latch driver: the late inputs next to the output kicked the held gate (latch_driver)
+- What failed: with XB and YB on the output pair's devices next to the gate, their overlap kicked the
+  held gate by 56 mV and the common-source node by 35 mV at tt.
+- Fix: X and Y sit next to the output, where their opposite moves cancel.
+
+## Latch driver: the pull-up started with the pull-down (latch_driver)
+- What failed: weak 0.6u pull-ups kept both switches on too long and the node fell 84 mV at tt, while
+  strong ones lifted the crossing.
+- Fix: 3u pull-ups whose last input comes through a slow inverter, so the rising gate starts about 30 ps
+  after the falling one.
+
+## Latch driver: switch node and VDDL droop over 30 mV at ss_hot and ff_wcs_hot (latch_driver)
+- What failed: with 0.3u/0.4u slow inverters, 25u MIM and VDDL at 0.56 V, ss_hot read 31.9 mV on the
+  switch node and 32.7 mV of droop in dac_core. With 0.4u/0.3u and 30u MIM, ff_wcs_hot read 36.2 mV and
+  31.6 mV.
+- Cause: the later the pull-up, the longer both gates sit low and the further the node falls, and each
+  event draws 12 to 20 fC per driver from VDDL.
+- Fix: 0.5u/0.25u slow inverters and a 36u x 36u MIM in every driver, VDDL 25 mV lower: 29.4 mV and 26.3
+  mV at ff_wcs_hot, with 42 mV of both-off margin. 0.6u/0.2u read 18.4 mV but left 11 mV of margin, and
+  was not taken.
+
+## Binary dummy gate load: the half-width dummies led too far on the low-swing driver (dac_array)
+- What failed: the glitch at ss_cold read 0.83 pV s, with the binary part's sign flipped.
+- Fix: dummies at 0.7 of the missing switch width (0.62 pV s there). Full width read 0.82.
+
+## Latch bench: VDDL read before the slave resolved (benches/latch_driver.sp)
+- What failed: at 1 ns the bench read VDDL 430 mV with vddl_gen drawing 95 uA.
+- Cause: with no .ic the slave is still metastable at 1 ns, so both output pairs conduct. This is a real,
+  brief path from VDDL to VSS at power-up.
+- Fix: the bench reads VDDL after the slave has resolved.
+
+## Latch bench: a node named gnd (benches/latch_driver.sp)
+- What failed: an exploration deck shorted GN to ground.
+- Cause: ngspice takes a node named `gnd` as ground.
+- Fix: the node was renamed.
