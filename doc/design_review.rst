@@ -34,7 +34,7 @@ wrong quantity.
      - high
      - timing written out; the fit's window starts at the capture edge; no latency constant; the leading tap x[j+1] printed
      - tests: known FIR delayed 0.5 and 1.5 symbols (residue under -80 dB); run wideband: lead_tap_db at tt
-     - covered: the delayed-FIR cases pass; wideband lead_tap_db -77.5 to -87.5 dB over the four corners (under -60)
+     - covered: the delayed-FIR cases pass; wideband lead_tap_db -94.5 to -97.6 dB over the four corners (under -60)
    * - R3
      - sequence framing: a code eaten by reset, zero-padded history or a cut tail caps SDR near 23 dB
      - high
@@ -70,7 +70,7 @@ wrong quantity.
      - medium
      - margin from node voltages only, at every corner, v(IREF) printed
      - run headroom at every corner on the extracted array (own row at least 50 mV); planted fault vbc_drop must fail it
-     - covered: headroom on the extracted array at every corner, worst 58 mV at ss_cold (at least 50); vbc_drop caught by the headroom row
+     - covered: headroom on the extracted array at every corner, worst 58 mV at ss_cold (at least 50), 62 mV or more at the crossed corners; vbc_drop caught by the headroom row
    * - R9
      - simulation cost had no budget: a wideband run of the whole DAC takes 20-60 min
      - high
@@ -82,7 +82,7 @@ wrong quantity.
      - medium
      - Z_u at least 0.7 Mohm per unit at fs/3 and 279 mV
      - run rout at every corner (own row at least 0.7 Mohm); wideband h3_share_db; run model at ss_hot (sfdr_nominal_dbc)
-     - covered: rout 6.29 Mohm per unit at worst (ff_cold; row 0.7); wideband h3_share_db -65.4 dB at worst (ss_hot), within 1 dB of the model's nominal SFDR of 66.3 dBc there
+     - covered: rout 6.99 Mohm per unit at worst (ff_cold; row 0.7); wideband h3_share_db -69.5 dB at ss_hot against the model's nominal SFDR of 67.3 dBc there (-63.1 dB at worst, tt)
    * - R11
      - bandwidth budget ignored the wcs resistor: 248 MHz at ss_hot under the 250 MHz target
      - medium
@@ -94,7 +94,7 @@ wrong quantity.
      - medium
      - target 1.0 %, never above 1.5 %; one instance per unit in the drawn array
      - run static over 30 seeds at tt on the extracted array (rows inl, dnl); run array over 30 seeds on signoff's per-finger extraction (cs_array row inl); run model_static at every corner (own row model_yield at least 99 %)
-     - covered: static worst of 30 seeds on the project's extraction INL 0.120, DNL 0.123 LSB; array bench on signoff's per-finger extraction INL 0.095 LSB worst of 30; the model's unit sigma 0.55 to 0.74 % from the kit's coefficients and yield 100 % at every corner; the planted fault swap_binary_ports fails model_yield
+     - covered: static worst of 30 seeds on the project's extraction INL 0.114, DNL 0.159 LSB; array bench on signoff's per-finger extraction INL 0.095 LSB worst of 30; the model's unit sigma 0.55 to 0.74 % from the kit's coefficients and yield 100 % at every corner; the planted fault swap_binary_ports fails model_yield
    * - S1
      - a correct estimator failed the 2 % bandwidth calibration, because T/20 sampling aliases a 0.5 ns RC step
      - low
@@ -106,13 +106,13 @@ wrong quantity.
      - high
      - the whole DAC simulates the project's own C-only extraction with parallel devices merged and shorted dummies dropped; cs_array.toml keeps signoff's per-finger extraction
      - `make extract` prints both device counts; report.json: each wideband process's time at every corner with the extraction in place
-     - covered: `make extract` prints 38 devices for the project's extraction (the schematic's 38) and 716 for signoff's; every whole-DAC run simulated the extraction (scripts/check_extracted.py); process times as R9
+     - covered: `make extract` merges signoff's 716 devices into the schematic's 38 and prints both counts; every whole-DAC run simulated the extraction (scripts/check_extracted.py, 61 of 61 runs); process times as R9
    * - D2
      - the numerics criterion was set in dB at the corner where it costs most and matters least
      - medium
      - numerics stated in LSB RMS sample by sample against the next tighter rung, at tt and at ss_hot; the bench keeps the cheapest setting that meets it, or the miss is listed
      - `make numerics`: the ladder at tt and ss_hot (reltol 1e-3, 3e-4, 1e-4, max step halved each rung)
-     - open: no rung within 0.03 LSB RMS of the next (tt 0.202 and 0.099 LSB, ss_hot 0.263 and 0.089); the bench keeps reltol 1e-3, whose SDR reads low (signoff/pending: numerics)
+     - open: on dac_core the bench's setting reads 0.146 LSB RMS from the next tighter rung at tt (0.035 after a constant and h1) and 0.31 LSB RMS from a converged reference (0.031 after h1; ss_hot 0.43 and 0.087); the bench keeps reltol 1e-3, whose SDR reads low (signoff/pending: numerics)
    * - D3
      - a 40-symbol segment cannot go through the fit, so the model's agreement would judge the codes, not the model
      - medium
@@ -124,7 +124,7 @@ wrong quantity.
      - medium
      - each pick scheduled a, a, b, a; glitch = integral of y(a to b) - y(a to a) - (delta/255)(y(0 to 255) - y(0 to 0)); 0 to 255 is the reference only
      - test: a synthetic step with a known glitch area and a known b reads the area within 5 %, b alone reads zero; run glitch at every corner (own row at most 1 pV s)
-     - covered: the synthetic tests pass; glitch at most 0.85 pV s over the four corners (ss_hot) after the switch was resized (0.8u per unit, l 0.18u)
+     - covered: the synthetic tests pass; glitch at most 0.61 pV s over the four corners (ss_hot) with the low-swing driver, 0.78 pV s at worst over the crossed corners (ff_wcs_hot)
    * - D5
      - no n-well ties inside the array: its centre lies 50-70 um from a tie, against LU.a's 20 um
      - high

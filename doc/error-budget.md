@@ -523,6 +523,12 @@ model's SFDR (65.2 dBc at ss_cold, 66.1 at ss_hot) may therefore be optimistic b
 still meets the stretch row's 50 dBc with a wide margin. The wideband fit's h3 share at ss_hot was -65.4 dB of the signal,
 within 1.2 dB of the transistors' residue HD3 in the sine (review R10).
 
+Every figure above was taken with the first release's full-swing latch driver. In the sign-off run of
+the README's table, with the low-swing driver and vddl_gen, the model reads an agreement of 0.20 dB at
+ss_cold and 1.03 dB at ss_hot (row sdr_err, at most 1.5) and an SFDR of 65.3 and 67.2 dBc, and the
+wideband fit's h3 share at ss_hot is -69.5 dB. The sine comparison on the low-swing driver is in the
+pending list (model_sine_hd3) until `make model-sine` has run on it.
+
 ## SDR split (review R7)
 
 SDR >= 46 dB tt, >= 43 dB each corner (limit 40): error RMS <= 0.35 LSB = static 0.1 (+) b 0.15
