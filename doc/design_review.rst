@@ -76,7 +76,7 @@ wrong quantity.
      - high
      - A and B as two concurrent processes; breakpoints rather than a small step; faults only on short benches; KLU for the transients
      - report.json: each wideband process's time at every corner; CPU time of the whole CI run
-     - open: in the work tree's ``make test`` of 2026-12-20 (the run of the README's table) each wideband process took 26.0 to 28.1 min with the extraction in place (budget 25) and the model bench 23.8 to 24.4 min (budget 20); the whole run took 33.8 min and 228 CPU-minutes (budget 180; signoff/pending: run_time); faults run only on short benches
+     - open: the clean-clone ``.ci/run`` of 4db3f13 took 67.9 min and 326.0 CPU-minutes (budget 25 min and 150); wideband processes 15.5 to 16.7 min (A and B) and 6.8 to 7.6 min (D), the model's decks 15.4 to 28.2 min; faults run only on short benches (signoff/pending: run_time)
    * - R10
      - output impedance formula 4 times optimistic: HD3 is (N R_L / 4 Z_u) squared
      - medium
@@ -220,7 +220,7 @@ wrong quantity.
      - medium
      - calibration bases settled longer or their drift fitted out; step shapes indexed by start and end code; a sine comparison outside CI
      - ``make model-sine`` at a slow corner (residue HD3 within 2 dB, recorded in the error budget); run model at ss_cold and ss_hot (row sdr_err)
-     - partly: sdr_err in the sign-off run at ss_cold and ss_hot; the sine's residue HD3 reads 1.71 dB (ss_cold) and 2.10 dB (ss_hot) from the transistors', so ss_hot misses the 2 dB by 0.1 dB (signoff/pending: model_sine_hd3); the datasheet quotes the model's SFDR as up to about 2 dB optimistic
+     - open: sdr_err 0.20 and 1.03 dB at ss_cold and ss_hot in the sign-off run; the mended calibration brought the sine's residue HD3 within 1.71 dB (ss_cold) and 2.10 dB (ss_hot) of the transistors' with the full-swing driver, but on the low-swing driver it reads 6.19 dB low at ss_hot (signoff/pending: model_sine_hd3); the datasheet reads the model's SFDR as up to about 6 dB optimistic
    * - E1
      - a 120 CPU-minute CI is out of reach by simulator settings alone
      - high

@@ -157,8 +157,8 @@ review (R3's 0.05 dB, R5's 0.1 LSB pp) stay as listed misses below the least-squ
 simulator numerics miss their 0.03 LSB share at every rung of the ladder, and for the same reason
 sequence A through the whole finstep and through dac_core agree in bandwidth and in the settled samples
 but not in SDR within 0.1 dB. The whole CI takes well over its budget of 150 CPU-minutes and 25 min
-on 8 cores, so a machine with two cores would not finish it within CI's two hours. The model's third
-harmonic against a transistor sine at ss_hot is 0.1 dB outside its 2 dB. signoff labels every
+on 8 cores, so a machine with two cores would not finish it within CI's two hours. Against a transistor
+sine at ss_hot the model's third harmonic reads 6.2 dB low on the low-swing driver, against 2 dB. signoff labels every
 whole-DAC row "on the schematic", although each ran on the extracted array
 (scripts/check_extracted.py).
 

@@ -132,9 +132,9 @@ Runs:
 
 The SFDR row, the yield and the noise come from the behavioural model, which takes its parameters from
 block runs at the corner on the extracted array and agrees with a transistor run of a fresh sequence
-within the agreement row above. Against a transistor sine near fs/3 the model's third harmonic reads
-1.7 dB (ss_cold) and 2.1 dB (ss_hot) below the transistors' (error budget, Behavioural model), so the
-SFDR row should be read as up to about 2 dB optimistic. The yield counts the draws of the unit errors that meet both INL within
+within the agreement row above. Against a transistor sine near fs/3 at ss_hot the model's third harmonic
+reads 6.2 dB below the transistors' with the low-swing latch driver (error budget, Behavioural model),
+so the SFDR row should be read as up to about 6 dB optimistic. That sine's own SFDR is 67.2 dBc. The yield counts the draws of the unit errors that meet both INL within
 0.8 LSB and DNL within 0.5 LSB. ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the noise is an estimate: the .noise density of the differential output at mid-code,
 integrated to fs/2. The setup and hold slack are those of the logic as routed by the kit's OpenROAD flow.

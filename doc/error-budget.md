@@ -526,8 +526,11 @@ within 1.2 dB of the transistors' residue HD3 in the sine (review R10).
 Every figure above was taken with the first release's full-swing latch driver. In the sign-off run of
 the README's table, with the low-swing driver and vddl_gen, the model reads an agreement of 0.20 dB at
 ss_cold and 1.03 dB at ss_hot (row sdr_err, at most 1.5) and an SFDR of 65.3 and 67.2 dBc, and the
-wideband fit's h3 share at ss_hot is -69.5 dB. The sine comparison on the low-swing driver is in the
-pending list (model_sine_hd3) until `make model-sine` has run on it.
+wideband fit's h3 share at ss_hot is -69.5 dB. `make model-sine SINE_CORNER=ss_hot` on the low-swing
+driver reads HD2 -74.90, HD3 -67.17 and SFDR 67.17 dBc for the transistors and HD2 -81.43, HD3 -73.35
+and SFDR 73.35 dBc for the model: the model's HD3 is 6.19 dB low, against 2.10 dB with the full-swing
+driver. The calibration above was shaped on the full-swing driver, whose gate edges differ, and has not
+been revisited on the new one (the pending list, model_sine_hd3).
 
 ## SDR split (review R7)
 
@@ -705,10 +708,21 @@ three at once). On 8 cores the wall time is at least the CPU time over eight cor
 wideband's 24 min a corner, about 25 to 30 min; on 2 cores it is about half the CPU time, 75 to 120 min.
 
 Time-outs (`minutes`), each at least twice the bench's time in a whole run, counting the contention on two
-cores: wideband 70 (24 alone), model 50 (about 17 alone with two decks at once; 24 in the first release's
+cores: wideband 70 (24 alone), model 80 (about 37 in a whole run with two decks at once, measured below; 24 in the first release's
 whole run with three), gates 15 (4 alone; it hit its 10 in the failed clean clone), flow 15 (3 alone;
 it also hit its 10), glitch 15 (4), switch_node 10 (2.5), model_static 5 (0.4); the plain decks without
 a key keep signoff's 30 (static's samples take 17 s each).
+
+Measured whole runs of the same circuits (commit 4db3f13, 8 cores): the clean-clone `.ci/run` (CI=true,
+empty HOME) passed in 67.9 min wall and 326.0 CPU-minutes of user time, and the work tree's `make test`
+took 70.2 min and 338.5 CPU-minutes. The two overlapped for about 20 min, and the clean clone also ran
+beside a `make model-sine` for 35 min. Per process, from the clean clone's ngspice logs: wideband A and B
+15.5 to 16.7 min and D 6.8 to 7.6 min at each corner (158 process-minutes in all), and the model's C
+26.6 to 28.2 min, cal1 19.4 to 20.4 min and cal2 15.4 to 16.3 min at each slow corner (126 in all, at
+reltol 1e-4). The wideband and the model alone are over the 150 CPU-minute budget, so a two-core machine
+would need well over CI's 120 min. The model took about 37 min a corner there (C beside cal1, then cal2),
+so its time-out went from 50 to 80 min to stay at least twice that. The wideband's 24 min a corner
+stays within half of its 70. No run restricted to two cores was made.
 
 ## Crossed corners
 

@@ -349,3 +349,11 @@
 - What failed: an exploration deck shorted GN to ground.
 - Cause: ngspice takes a node named `gnd` as ground.
 - Fix: the node was renamed.
+
+## Model: third harmonic 6.2 dB low on the low-swing driver (finstep.model; open)
+- What failed: `make model-sine SINE_CORNER=ss_hot` on the low-swing driver read the model's residue
+  HD3 at -73.35 dBc against the transistors' -67.17, where the full-swing driver had read 2.10 dB apart.
+  The agreement row sdr_err rose from 0.25 to 1.03 dB at ss_hot (limit 1.5).
+- Cause: not found yet. The calibration's shapes and the settled-level cubic were fitted with the
+  full-swing driver, whose gate edges and common-source steps differ.
+- Not mended (signoff/pending, model_sine_hd3).
