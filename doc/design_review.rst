@@ -4,7 +4,8 @@ Design review
 The design was reviewed twice before circuits were drawn: once on the first architecture (R1-R12) and
 once on the layout, sign-off, model and run-time parts (D1-D5). S1 came from a later reading of the
 calibration test. The first release was then reviewed as built (F1-F15), and the second revision's
-changes to the driver, the extraction and the run time before they were built (E1-E4). Each row gives the failing case that was shown, its severity, what was done about
+changes to the driver, the extraction and the run time before they were built (E1-E4). The second
+revision was reviewed as built (G1-G13), and the third revision's plan before it was built (H1-H4). Each row gives the failing case that was shown, its severity, what was done about
 it, and the test or run that now covers it. A run is a bench of a sign-off configuration
 (``signoff sim CONFIG BENCH --corner C`` or the whole ``signoff run CONFIG``); a test is a pytest case
 (``python3 -m pytest -q tests``). The status says what the last run showed.
@@ -245,3 +246,105 @@ wrong quantity.
      - sensitivity bounds instead of a count, five cells a column kept
      - the map check; DRC and LVS of cs_array
      - open: goes with the next drawn block, with F8 and F10
+   * - G1
+     - the VDDL droop row reads four toggling events against a rail time constant of 17-28 ns: 29.0 mV at ff 1.32 V 105 C, 31.8 mV once settled after eight events
+     - medium
+     - read after at least eight periods; ff 1.32 V 105 C and ff 1.08 V -40 C added to the crossed corners; the latch bench's load scaled per corner
+     - run switch_node (vddl_droop) at every corner; make crossings
+     - open: switch_node still reads four events
+   * - G2
+     - VDDL's supply dependence (31 of 33 mV over VDDD) and spread (sigma 8.4 mV) come from the bias chain, and the band holds neither
+     - medium
+     - IBIAS straight into the reference device, the sink mirrored from it; the band gains the generator's mismatch and supply terms
+     - vddl_gen DC over supply and 30 seeds; latch bench at the band's ends
+     - open: vddl_gen as in the second revision
+   * - G3
+     - the MIM in every driver is 78 % of the drawn array's area, and a third of the droop is the follower's load shift, which no capacitor changes
+     - medium
+     - cut the load shift by the follower's bias, size the MIM from the dip alone, state its placement
+     - run switch_node (vddl_droop); area in the datasheet
+     - open: 36 x 36 um in each driver
+   * - G4
+     - both_off is judged on one driver into a unary pair on an ideal source, never on the binary cells or dac_core
+     - medium
+     - a row from switch_node's record: every cell's lower gate below its off level at every instant
+     - run switch_node (both_off) at every corner
+     - open: both_off is the latch bench's alone
+   * - G5
+     - the latch drivers are 88 % of every whole-DAC transient, and the documents give wall times as run-time figures
+     - medium
+     - driver at most 24 transistors; CPU time per process in the documents
+     - error budget, Run time; clean-clone CI user time
+     - open: 38 transistors a driver (pending run_time)
+   * - G6
+     - on two cores the Makefile idles a core: plain decks, deck D and the model's last deck run alone, about 190-206 min in all
+     - medium
+     - below four cores one ngspice a command and one command a core; the longest benches first
+     - clean-clone CI under taskset -c 0,1
+     - open: no two-core run made (pending run_time)
+   * - G7
+     - the model's step shapes miss the transistor sine's HD3 by 6.2 dB at ss_hot
+     - high
+     - the fitted Volterra kernels with cross terms as the model
+     - make model-sine at ss_cold and ss_hot, residue HD3 within 1 dB
+     - open: pending model_sine_hd3 and sfdr_wideband_model
+   * - G8
+     - the agreement row passes at 1.03 dB while HD3 is 6.2 dB off; one SDR compares no waveform
+     - high
+     - sdr_err on sequence B; the residue agreement printed
+     - run wideband (model_sdr_err_db, residue agreement)
+     - open: not built, pending finstep:spec:sdr_err; the model bench's model_sdr_err stands in
+   * - G9
+     - the map's bowl and ring bounds are unchecked: INL 0.159, 0.267 and 0.198 LSB for a 1 % corner bowl, x-bowl and ring shift
+     - medium
+     - the map check prints the three and fails above 0.1 LSB
+     - make layout (map check)
+     - open: with F8, F10 and E4
+   * - G10
+     - drain-bus spread 42.3 fF: C13 spans four columns, neighbouring tracks couple 37-38 fF
+     - medium
+     - C13 on two columns, VDDA shields between drain tracks, equal starts; make extract fails above 5 fF
+     - make extract
+     - open: with F11; the layout is unchanged
+   * - G11
+     - each switch pair's n-well sits on its common-source node, 10-16 fF that no extraction models
+     - medium
+     - a per-well capacitor from the drawn size; the schematic's wire loads gain it now
+     - runs switch_node and glitch
+     - open: not in the wire loads
+   * - G12
+     - the extraction merge passes a capacitor on an orphan net and drops a shorted dummy unseen, and serves cs_array alone
+     - medium
+     - refuse both; cell and device models as arguments
+     - tests of the merge
+     - open: no case for either
+   * - G13
+     - the documents contradict the code in six places, give one figure in up to eight places, and write machine paths into .ci/run, the Makefile and finstep/wideband.py
+     - low
+     - one generated table of figures, the rest citing row names; each contradiction mended; no machine paths
+     - reading
+     - open: not read or mended
+   * - H1
+     - 180 CPU-minutes and two cores in 100 min are out of reach with a 24-transistor driver while the model keeps its four reltol-1e-4 transients
+     - high
+     - the model inside the wideband bench, its kernels from deck A and its agreement on deck B; budget 160 CPU-minutes and two cores within 90 min
+     - clean-clone CI user time; taskset -c 0,1 run
+     - open: locked rows sfdr and sdr_err not built (pending); the model bench stands in
+   * - H2
+     - the plan's kernel formula moves the periodic offset into the x² term: b_pp 0.033 against 0.128 LSB at ss_cold
+     - high
+     - Legendre-centred diagonal terms, zero-mean cross terms, b from that fit
+     - estimator cases on the new basis; offset_pp row
+     - open: the wideband fit keeps its present basis
+   * - H3
+     - the droop read at steady state fails hot (30.5-33.9 mV at ff 1.32 V 105 C), and the MIM cannot shrink
+     - medium
+     - sink at least twice today's, vddl_gen within 150 uA; 36 pF kept beside the drivers, its area counted
+     - vddl_droop at steady state; make crossings
+     - open: with G1
+   * - H4
+     - fed from IBIAS, VDDL loses its lift with VDDD: 6 mV of margin over the floor at ff_cold 1.32 V
+     - high
+     - re-centre the reference; the VDDL band at every corner and the band's ends; IBIAS from a branch no range switch scales
+     - vddl_gen DC over supply and seeds; latch bench at the band's ends
+     - open: with G2

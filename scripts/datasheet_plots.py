@@ -33,7 +33,8 @@ NAMES = {
     "predict": "SDR prediction error on a fresh sequence",
     "inl": "INL, least-squares line",
     "dnl": "DNL, least-squares line",
-    "sfdr": "SFDR near fs/3 (stretch)",
+    "sfdr": "SFDR near fs/3, model on the wideband kernels (stretch)",
+    "model_sfdr": "SFDR near fs/3, model bench (stretch)",
     "headroom": "Headroom, VDDA fall or output rise for 0.1 LSB",
     "rout": "Output impedance per unit at fs/3",
     "glitch": "Largest net glitch impulse",
@@ -49,7 +50,8 @@ NAMES = {
     "flow_hold": "Register hold slack, routed logic",
     "flow_route_drc": "Router violations, routed logic",
     "flow_klayout_drc": "DRC markers, routed logic",
-    "sdr_err": "Model agreement, SDR of a fresh sequence, model against transistors",
+    "sdr_err": "Model agreement on the wideband kernels, sequence B, model against transistors",
+    "model_sdr_err": "Model agreement, model bench, sequence C, model against transistors",
     "model_yield": "INL and DNL yield, 10,000 draws of the unit errors",
 }
 # the model's figures that no row judges: (title, key in model.json, unit, budget)

@@ -453,7 +453,7 @@ run folder), with the figures of the README's table in parentheses:
 | g_m/I of a unit, /V | 13.08 | 9.62 |
 | sigma of a unit's current, % | 0.732 | 0.547 |
 | SDR of C, model / transistors, dB | 59.75 / 59.41 (58.88 / 58.70) | 61.14 / 60.89 (59.93 / 59.67) |
-| agreement, dB (row sdr_err, at most 1.5) | 0.34 (0.18) | 0.25 (0.26) |
+| agreement, dB (row model_sdr_err, at most 1.5) | 0.34 (0.18) | 0.25 (0.26) |
 | SFDR near fs/3, worst of 30 draws, dBc | 65.17 (62.38) | 66.12 (63.28) |
 | SFDR near fs/3 without drawn errors, dBc | 67.29 (66.21) | 67.29 (66.28) |
 | INL and DNL yield, 10,000 draws, % | 100 | 100 |
@@ -525,7 +525,7 @@ within 1.2 dB of the transistors' residue HD3 in the sine (review R10).
 
 Every figure above was taken with the first release's full-swing latch driver. In the sign-off run of
 the README's table, with the low-swing driver and vddl_gen, the model reads an agreement of 0.20 dB at
-ss_cold and 1.03 dB at ss_hot (row sdr_err, at most 1.5) and an SFDR of 65.3 and 67.2 dBc, and the
+ss_cold and 1.03 dB at ss_hot (row model_sdr_err, at most 1.5) and an SFDR of 65.3 and 67.2 dBc, and the
 wideband fit's h3 share at ss_hot is -69.5 dB. `make model-sine SINE_CORNER=ss_hot` on the low-swing
 driver reads HD2 -74.90, HD3 -67.17 and SFDR 67.17 dBc for the transistors and HD2 -81.43, HD3 -73.35
 and SFDR 73.35 dBc for the model: the model's HD3 is 6.19 dB low, against 2.10 dB with the full-swing
