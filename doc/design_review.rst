@@ -77,7 +77,7 @@ wrong quantity.
      - high
      - A and B as two concurrent processes; breakpoints rather than a small step; faults only on short benches; KLU for the transients
      - report.json: each wideband process's time at every corner; CPU time of the whole CI run
-     - open: the clean-clone ``.ci/run`` of 4db3f13 took 67.9 min and 326.0 CPU-minutes (budget 25 min and 150); wideband processes 15.5 to 16.7 min (A and B) and 6.8 to 7.6 min (D), the model's decks 15.4 to 28.2 min; faults run only on short benches (signoff/pending: run_time)
+     - open: the clean-clone ``.ci/run`` of b2b2578 is over the CPU and wall budget, each process's time in the error budget (Run time); faults run only on short benches (signoff/pending: run_time)
    * - R10
      - output impedance formula 4 times optimistic: HD3 is (N R_L / 4 Z_u) squared
      - medium
@@ -118,8 +118,8 @@ wrong quantity.
      - a 40-symbol segment cannot go through the fit, so the model's agreement would judge the codes, not the model
      - medium
      - the model bench runs dac_core alone: calibration steps of each cell class, then a fresh 200-symbol sequence C; the model never sees C
-     - run model at ss_cold and ss_hot (own row sdr_err at most 1.5 dB); tests: a model built from known steps predicts a synthetic C exactly, a known cubic gives its analytic SFDR, a known sigma its analytic yield, a missing or garbled block run exits 2
-     - covered: sdr_err 0.18 dB at ss_cold and 0.26 dB at ss_hot with the transients at reltol 1e-4 (3.81 dB at ss_hot with the wideband's 1e-3, whose own error lowers the transistors' SDR); the tests pass
+     - run model at ss_cold and ss_hot (own row model_sdr_err at most 1.5 dB); tests: a model built from known steps predicts a synthetic C exactly, a known cubic gives its analytic SFDR, a known sigma its analytic yield, a missing or garbled block run exits 2
+     - covered: model_sdr_err 0.20 dB at ss_cold and 1.03 dB at ss_hot in the clean-clone run of b2b2578, with the transients at reltol 1e-4; the tests pass
    * - D4
      - the glitch figure counted b and read zero at 0 to 255 by construction
      - medium
@@ -220,8 +220,8 @@ wrong quantity.
      - the model's SFDR was about 1 dB optimistic against a transistor sine (residue HD3 -65.55 dBc against the model's -68.16 at ss_hot)
      - medium
      - calibration bases settled longer or their drift fitted out; step shapes indexed by start and end code; a sine comparison outside CI
-     - ``make model-sine`` at a slow corner (residue HD3 within 2 dB, recorded in the error budget); run model at ss_cold and ss_hot (row sdr_err)
-     - open: sdr_err 0.20 and 1.03 dB at ss_cold and ss_hot in the sign-off run; the mended calibration brought the sine's residue HD3 within 1.71 dB (ss_cold) and 2.10 dB (ss_hot) of the transistors' with the full-swing driver, but on the low-swing driver it reads 6.19 dB low at ss_hot (signoff/pending: model_sine_hd3); the datasheet reads the model's SFDR as up to about 6 dB optimistic
+     - ``make model-sine`` at a slow corner (residue HD3 within 2 dB, recorded in the error budget); run model at ss_cold and ss_hot (own row model_sdr_err)
+     - open: model_sdr_err 0.20 and 1.03 dB at ss_cold and ss_hot in the sign-off run; the mended calibration brought the sine's residue HD3 within 1.71 dB (ss_cold) and 2.10 dB (ss_hot) of the transistors' with the full-swing driver, but on the low-swing driver it reads 6.19 dB low at ss_hot (signoff/pending: model_sine_hd3); the datasheet reads the model's SFDR as up to about 6 dB optimistic
    * - E1
      - a 120 CPU-minute CI is out of reach by simulator settings alone
      - high

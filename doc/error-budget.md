@@ -708,21 +708,22 @@ three at once). On 8 cores the wall time is at least the CPU time over eight cor
 wideband's 24 min a corner, about 25 to 30 min; on 2 cores it is about half the CPU time, 75 to 120 min.
 
 Time-outs (`minutes`), each at least twice the bench's time in a whole run, counting the contention on two
-cores: wideband 70 (24 alone), model 80 (about 37 in a whole run with two decks at once, measured below; 24 in the first release's
+cores: wideband 70 (24 alone, 24.5 in a whole run), model 90 (42.2 in a whole run with two decks at once, measured below; 24 in the first release's
 whole run with three), gates 15 (4 alone; it hit its 10 in the failed clean clone), flow 15 (3 alone;
 it also hit its 10), glitch 15 (4), switch_node 10 (2.5), model_static 5 (0.4); the plain decks without
 a key keep signoff's 30 (static's samples take 17 s each).
 
-Measured whole runs of the same circuits (commit 4db3f13, 8 cores): the clean-clone `.ci/run` (CI=true,
-empty HOME) passed in 67.9 min wall and 326.0 CPU-minutes of user time, and the work tree's `make test`
-took 70.2 min and 338.5 CPU-minutes. The two overlapped for about 20 min, and the clean clone also ran
-beside a `make model-sine` for 35 min. Per process, from the clean clone's ngspice logs: wideband A and B
-15.5 to 16.7 min and D 6.8 to 7.6 min at each corner (158 process-minutes in all), and the model's C
-26.6 to 28.2 min, cal1 19.4 to 20.4 min and cal2 15.4 to 16.3 min at each slow corner (126 in all, at
-reltol 1e-4). The wideband and the model alone are over the 150 CPU-minute budget, so a two-core machine
-would need well over CI's 120 min. The model took about 37 min a corner there (C beside cal1, then cal2),
-so its time-out went from 50 to 80 min to stay at least twice that. The wideband's 24 min a corner
-stays within half of its 70. No run restricted to two cores was made.
+Measured whole runs of the same circuits: the clean-clone `.ci/run` of b2b2578 (CI=true, empty HOME, 8
+cores, alone on the machine) took 78.1 min wall and 358.0 CPU-minutes of user time; that of 4db3f13 took
+67.9 min and 326.0, beside other runs for part of its time. Per process in the run of b2b2578, from the
+ngspice logs (wall time, two decks at once in each command, four commands at once): wideband A and B 15.8
+to 16.5 min and D 7.7 to 8.1 min at each corner (about 160 process-minutes in all), and the model's C 26.4
+to 27.8 min, cal1 19.3 to 20.1 min and cal2 19.7 to 21.8 min at each slow corner (135 in all, at reltol
+1e-4). The model command used 69.9 CPU-minutes at ss_cold and 65.5 at ss_hot (its own and its ngspice
+processes' user and system time, printed as cpu_s). The wideband and the model alone are over the 150
+CPU-minute budget, so a two-core machine would need well over CI's 120 min. The model took 42.2 min at
+ss_cold and 39.2 at ss_hot there (C beside cal1, then cal2), so its time-out is 90 min; the wideband took
+23.7 to 24.5 min a corner, within half of its 70. No run restricted to two cores was made.
 
 ## Crossed corners
 
