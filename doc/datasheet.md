@@ -197,19 +197,19 @@ outputs through the switch overlap capacitance, with the supplies ideal.
 
 ## Stability and start-up
 
-Finstep contains no feedback amplifier and no self-biased block, so it has no stability or start-up
-row. The bias mirror is a cascoded diode that takes its current from IREF. IREF alone charges the
-33.5 pF on VBP (error budget, Bias lines) through V_SG, which takes about 0.5 us at tt by hand estimate
-(C x V_SG / IREF, V_SG from the error budget's kit figures), longer at the slow corner, before the
-mirror's final approach. Until then the full-scale current is low. This holds after power-up and after
-any interruption of IREF, and holding RST_N does not shorten it, so codes sent earlier come out at a
-reduced full scale. The VDDL generator is a source follower fed from a branch of the
-same mirror, with no loop. Until VDDL is up, every switch gate sits at 0 V, so both switches of every
-cell conduct and the outputs sit at mid-scale. While the latch drivers are still unresolved at power-up,
-their output stages can briefly conduct from VDDL to VSS. The latch drivers power up in an unknown state, and each falling
-CLK edge writes them from the register. Holding RST_N low with CLK running for a few periods
-therefore puts the register and every latch driver at the mid-scale code. The output reaches its full
-scale only once the bias has settled.
+Finstep contains no feedback amplifier and no self-biased block, so it has no stability or start-up row.
+The bias mirror is a cascoded diode that takes its current from IREF. IREF alone charges the 33.5 pF on
+VBP (error budget, Bias lines) through V_SG, which takes about 0.5 us at tt by hand estimate (C x V_SG /
+IREF, V_SG from the error budget's kit figures), longer at the slow corner, before the mirror's final
+approach. Until then the full-scale current is low. This holds after power-up and after any interruption
+of IREF, and holding RST_N does not shorten it, so codes sent earlier come out at a reduced full scale.
+The VDDL generator is a source follower fed from a branch of the same mirror, with no loop. Until VDDL
+is up, every switch gate sits at 0 V, so both switches of every cell conduct and the outputs sit at
+mid-scale. While the latch drivers are still unresolved at power-up, their output stages can briefly
+conduct from VDDL to VSS. The latch drivers power up in an unknown state, and each falling CLK edge
+writes them from the register. Holding RST_N low with CLK running for a few periods therefore puts the
+register and every latch driver at the mid-scale code. The output reaches its full scale only once the
+bias has settled.
 
 ## Curves
 
