@@ -77,7 +77,7 @@ wrong quantity.
      - high
      - A and B as two concurrent processes; breakpoints rather than a small step; faults only on short benches; KLU for the transients
      - report.json: each wideband process's time at every corner; CPU time of the whole CI run
-     - open: the clean-clone ``.ci/run`` of b2b2578 is over the CPU and wall budget, each process's time in the error budget (Run time); faults run only on short benches (signoff/pending: run_time)
+     - open: the clean-clone ``.ci/run`` of 25743e2 is over the CPU and wall budget, each process's time in the error budget (Run time); faults run only on short benches (signoff/pending: run_time)
    * - R10
      - output impedance formula 4 times optimistic: HD3 is (N R_L / 4 Z_u) squared
      - medium
@@ -275,7 +275,7 @@ wrong quantity.
      - medium
      - driver at most 24 transistors; CPU time per process in the documents
      - error budget, Run time; clean-clone CI user time
-     - open: 38 transistors a driver (pending run_time)
+     - partly: CPU seconds per ngspice process in the error budget (Run time), and the wideband and model benches print each deck's (cpu_s_NAME); the driver keeps 38 transistors (pending run_time)
    * - G6
      - on two cores the Makefile idles a core: plain decks, deck D and the model's last deck run alone, about 190-206 min in all
      - medium

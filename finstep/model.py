@@ -471,6 +471,7 @@ def main(argv=None):
     sim = dict(runs.SIM, reltol=args.reltol)
     name = "model_static" if args.static else "model"
     start = time.monotonic()
+    cpu = {}
     try:
         if args.post:
             folder = Path(args.post)
@@ -480,13 +481,14 @@ def main(argv=None):
             folder, header, netlist = wideband.run_files(args)
             header_text = header.read_text()
             _, vddd = wideband.supplies(header_text)
-            runs.write_and_run(folder, header, netlist, vddd, ["op"] if args.static else ["op", "noise"])
+            runs.write_and_run(folder, header, netlist, vddd, ["op"] if args.static else ["op", "noise"], cpu=cpu)
             if not args.static:
-                runs.write_and_run(folder, header, netlist, vddd, [*runs.CAL_DECKS, "c"], sim)
+                runs.write_and_run(folder, header, netlist, vddd, [*runs.CAL_DECKS, "c"], sim, cpu=cpu)
         figures, details = post(folder, header_text, full=not args.static)
         figures["run_s"] = time.monotonic() - start
         figures["cpu_s"] = sum(used.ru_utime + used.ru_stime for used in (
             resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)))
+        figures.update({f"cpu_s_{deck}": seconds for deck, seconds in cpu.items()})
         details["figures"] = figures
         details["sim"] = sim
         (folder / f"{name}.json").write_text(json.dumps(details, indent=1, default=float) + "\n")

@@ -194,9 +194,9 @@ def transient_deck(title, schedule, header, netlist, record, sim=SIM):
 
 # ----------------------------------------------------------------------------------------------- runs
 
-def write_and_run(folder, header, netlist, vddd, parts, sim=SIM, schedules=None):
+def write_and_run(folder, header, netlist, vddd, parts, sim=SIM, schedules=None, cpu=None):
     """Write the decks of parts ('op', 'noise', 'cal1', 'cal2', 'c', or a name of schedules, {name: (title,
-    codes)}, whose deck records NAME.txt) into folder and run them side by side."""
+    codes)}, whose deck records NAME.txt) into folder and run them side by side; CPU seconds into cpu."""
     writers = {
         "op": lambda: op_deck(header, netlist, vddd),
         "noise": lambda: noise_deck(header, netlist, vddd),
@@ -222,7 +222,7 @@ def write_and_run(folder, header, netlist, vddd, parts, sim=SIM, schedules=None)
     for name in parts:
         for stale in outputs[name]:
             (folder / stale).unlink(missing_ok=True)
-    return run_decks(decks, folder)
+    return run_decks(decks, folder, cpu)
 
 
 # ---------------------------------------------------------------------------------------------- reads

@@ -431,9 +431,10 @@ def stop_time(deck):
         return 0.0
 
 
-def run_decks(decks, folder):
+def run_decks(decks, folder, cpu=None):
     """Run the decks as ngspice processes, at most spice_jobs() at once, the longest transients first;
-    {name: wall seconds}. SimulationError on any failure, after which no further deck starts."""
+    {name: wall seconds}, and each process's user and system seconds into cpu if given. SimulationError on
+    any failure, after which no further deck starts."""
     env = _environment(folder)
     limit = spice_jobs(len(decks))
     waiting = sorted(decks, key=lambda name: -stop_time(decks[name]))
@@ -446,10 +447,13 @@ def run_decks(decks, folder):
             running[name] = (subprocess.Popen(["ngspice", "-b", str(decks[name])], cwd=folder, env=env,
                                               stdout=handle, stderr=subprocess.STDOUT), handle, time.monotonic())
         for name, (process, handle, start) in list(running.items()):
-            code = process.poll()
-            if code is None:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
                 continue
+            code = process.returncode = os.waitstatus_to_exitcode(status)
             seconds[name] = time.monotonic() - start
+            if cpu is not None:
+                cpu[name] = usage.ru_utime + usage.ru_stime
             handle.close()
             del running[name]
             if code != 0:
@@ -622,9 +626,9 @@ def _files(given, default):
     return [path.resolve() for path in files]
 
 
-def simulate(folder, header, netlist, duts, sim, tag="", decks=(*SEQUENCES, WHOLE)):
+def simulate(folder, header, netlist, duts, sim, tag="", decks=(*SEQUENCES, WHOLE), cpu=None):
     """Write, check and run the decks ('a', 'b' on dac_core, 'd' and 'a_logic' on finstep); duts holds
-    (files, name) of 'core' and 'whole'. ({deck: record path}, {deck: seconds})."""
+    (files, name) of 'core' and 'whole'. ({deck: record path}, {deck: seconds}); CPU seconds into cpu."""
     texts, records, paths = {}, {}, {}
     for name in decks:
         records[name] = folder / f"wave{tag}_{name}.txt"
@@ -641,7 +645,7 @@ def simulate(folder, header, netlist, duts, sim, tag="", decks=(*SEQUENCES, WHOL
             text = deck_text(name[0], header, netlist, files, dut, sim, records[name])
         paths[name].write_text(text)
         check_start(paths[name])
-    seconds = run_decks(paths, folder)
+    seconds = run_decks(paths, folder, cpu)
     for name in decks:
         if not records[name].is_file():
             raise SimulationError(f"deck {name.upper()} wrote no record {records[name]}")
@@ -714,10 +718,12 @@ def main(argv=None):
             _print(with_logic(folder, header, netlist, duts, sim, args.against))
             return 0
         vdd, vddd = supplies(header.read_text())
-        records, seconds = simulate(folder, header, netlist, duts, sim)
+        cpu = {}
+        records, seconds = simulate(folder, header, netlist, duts, sim, cpu=cpu)
         figures, details = post(records, vdd, vddd)
         for name in records:
             figures[f"run_s_{name}"] = seconds[name]
+            figures[f"cpu_s_{name}"] = cpu[name]
         details["sim"] = sim
         if args.accuracy_check:
             tight = dict(sim, reltol=sim["reltol"] / 10, max_step=sim["max_step"] / 2)

@@ -181,6 +181,19 @@ def test_longest_transient_starts_first(tmp_path):
     assert wideband.stop_time(decks["d"]) == pytest.approx(330e-9)
 
 
+def test_run_decks_gives_each_process_its_cpu_seconds(tmp_path):
+    """Each deck's ngspice is reaped with its own user and system time, beside its wall time."""
+    decks = {}
+    for name in ("x", "y"):
+        decks[name] = tmp_path / f"{name}.sp"
+        decks[name].write_text("* deck\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+                               ".tran 10p 2u\n.control\nrun\n.endc\n.end\n")
+    cpu = {}
+    seconds = wideband.run_decks(decks, tmp_path, cpu)
+    assert set(cpu) == set(seconds) == {"x", "y"}
+    assert all(0 < cpu[name] <= seconds[name] + 0.5 for name in decks)
+
+
 def test_spice_jobs_bounds_the_processes(monkeypatch):
     monkeypatch.delenv("FINSTEP_SPICE_JOBS", raising=False)
     assert wideband.spice_jobs(3) == 3

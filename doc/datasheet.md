@@ -128,8 +128,8 @@ The rows run at every corner, corner by corner:
 
 Runs:
 
-1. `signoff run signoff/finstep.toml` (`make test`), out build/signoff/finstep, the clean-clone .ci/run of 2026-12-21, commit b2b2578
-2. `signoff run signoff/cs_array.toml` (`make test`), out build/signoff/cs_array, the clean-clone .ci/run of 2026-12-21, commit b2b2578
+1. `signoff run signoff/finstep.toml` (`make test`), out build/signoff/finstep, the clean-clone .ci/run of 2026-12-21, commit 25743e2
+2. `signoff run signoff/cs_array.toml` (`make test`), out build/signoff/cs_array, the clean-clone .ci/run of 2026-12-21, commit 25743e2
 <!-- characteristics: end -->
 
 The model bench's SFDR row, the yield and the noise come from the behavioural model, which takes its

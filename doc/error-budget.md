@@ -708,22 +708,36 @@ three at once). On 8 cores the wall time is at least the CPU time over eight cor
 wideband's 24 min a corner, about 25 to 30 min; on 2 cores it is about half the CPU time, 75 to 120 min.
 
 Time-outs (`minutes`), each at least twice the bench's time in a whole run, counting the contention on two
-cores: wideband 70 (24 alone, 24.5 in a whole run), model 90 (42.2 in a whole run with two decks at once, measured below; 24 in the first release's
+cores: wideband 70 (24 alone, 29.0 at most in a whole run), model 100 (46.1 at most in a whole run with two decks at once, measured below; 24 in the first release's
 whole run with three), gates 15 (4 alone; it hit its 10 in the failed clean clone), flow 15 (3 alone;
 it also hit its 10), glitch 15 (4), switch_node 10 (2.5), model_static 5 (0.4); the plain decks without
 a key keep signoff's 30 (static's samples take 17 s each).
 
-Measured whole runs of the same circuits: the clean-clone `.ci/run` of b2b2578 (CI=true, empty HOME, 8
-cores, alone on the machine) took 78.1 min wall and 358.0 CPU-minutes of user time; that of 4db3f13 took
-67.9 min and 326.0, beside other runs for part of its time. Per process in the run of b2b2578, from the
-ngspice logs (wall time, two decks at once in each command, four commands at once): wideband A and B 15.8
-to 16.5 min and D 7.7 to 8.1 min at each corner (about 160 process-minutes in all), and the model's C 26.4
-to 27.8 min, cal1 19.3 to 20.1 min and cal2 19.7 to 21.8 min at each slow corner (135 in all, at reltol
-1e-4). The model command used 69.9 CPU-minutes at ss_cold and 65.5 at ss_hot (its own and its ngspice
-processes' user and system time, printed as cpu_s). The wideband and the model alone are over the 150
-CPU-minute budget, so a two-core machine would need well over CI's 120 min. The model took 42.2 min at
-ss_cold and 39.2 at ss_hot there (C beside cal1, then cal2), so its time-out is 90 min; the wideband took
-23.7 to 24.5 min a corner, within half of its 70. No run restricted to two cores was made.
+Measured whole runs of the same circuits, each a clean-clone `.ci/run` (CI=true, empty HOME, 8 cores,
+alone on the machine): that of 25743e2 took 88.1 min wall and 406.3 CPU-minutes of user time, that of
+b2b2578 78.1 min and 358.0, and that of 4db3f13, beside other runs for part of its time, 67.9 min and
+326.0. The model command's CPU time (its cpu_s) rose 11 % from the run of b2b2578 to that of 25743e2
+(4,193 to 4,671 s at ss_cold, 3,929 to 4,375 s at ss_hot) with the same jobs at once, so these figures
+move with the machine by at least that much. CPU seconds per ngspice process in
+the run of 25743e2 (utime and stime read from /proc every 2 s by a sampler outside the project, so each
+within about 2 s; two decks at once in each command, four commands at once; the wideband and model
+benches now print each deck's own figure as cpu_s_NAME, from the process's resource usage when reaped):
+
+| bench | corner | A | B | D or cal1 | cal2 |
+|---|---|---|---|---|---|
+| wideband | tt | 1,090 | 1,076 | 584 | |
+| wideband | ss_cold | 1,140 | 1,154 | 574 | |
+| wideband | ss_hot | 1,095 | 1,076 | 556 | |
+| wideband | ff_cold | 1,070 | 1,075 | 577 | |
+| model (C in column A) | ss_cold | 1,924 | | 1,359 | 1,370 |
+| model (C in column A) | ss_hot | 1,803 | | 1,290 | 1,268 |
+
+The ngspice processes of that run used 395 CPU-minutes in all: the wideband 185, the model 150, switch_node
+23 (nine runs), glitch 16, static with its fault 13, gates 4 and the rest under 2 each. The wideband and
+the model alone are over the 150 CPU-minute budget, so a two-core machine would need well over CI's 120
+min. The model took 46.1 min at ss_cold and 43.1 at ss_hot there (C beside cal1, then cal2), so its
+time-out is 100 min; the wideband took 27.7 to 29.0 min a corner, within half of its 70. No run
+restricted to two cores was made.
 
 ## Crossed corners
 
